@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all main plots test pytest signoff clean
+
+all: main
+
+-include rtl.mk
+
+# receive benches at typical and the datasheet curves
+main: rtl
+	signoff sim signoff/beatank.toml rx_ac --corner tt
+	signoff sim signoff/beatank.toml rx_noise --corner tt
+	$(PYTHON) -m beatank.plots --runs build/signoff --corner tt --out doc
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every test, then the whole sign-off on each configuration
+test: rtl pytest rtl-test signoff
+
+signoff: rtl
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

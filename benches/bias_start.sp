@@ -1,0 +1,102 @@
+Beatank bias start-up: supply ramp, en and test edges
+.include cells/bias.spice
+.include cells/lna_cg.spice
+.include cells/osc_pair.spice
+
+* trapezoidal integration rings on the 1 ns pin edges and fakes overshoot above vdd
+.option method=gear
+
+* supply and mode pins
+vsup vsrc 0 pwl(0 0 1u {vdd})
+rsup vsrc vdd 1
+ven en_src 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd} 13u {vdd} 13.001u 0)
+ren en_src en 1k
+vtest test_src 0 pwl(0 0 14u 0 14.001u {vdd})
+rtest test_src test 1k
+
+xbias en test itail vbcg vbcas rx_on osc_on bias_ok vdd 0 bias
+
+* loads: the input stage with its decoupling, its sources on the choke
+* resistance and its drains at vdd, and the oscillator pair's tail mirror
+xlna rfp rfn vdd vdd vbcg vbcas 0 lna_cg
+rchp rfp 0 2
+rchn rfn 0 2
+vtail itail tail_in 0
+xosc vdd vdd tail_in 0 0 osc_on vdd 0 osc_pair
+
+* flag and mode loads, estimated
+cok bias_ok 0 10f
+crx rx_on 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(vbcg) v(vbcas) v(bias_ok) i(vtail) i(vsup)
+tran 10n 20u 0 10n
+
+* settled values, taken just before the next edge
+meas tran vdd_f find v(vdd) at=5.9u
+meas tran vbcg_rx1 find v(vbcg) at=5.9u
+meas tran vbcg_rx2 find v(vbcg) at=12.9u
+meas tran vbcas_rx find v(vbcas) at=5.9u
+meas tran vbcas_test find v(vbcas) at=19.9u
+meas tran itail_test find i(vtail) at=19.9u
+meas tran itail_rx avg i(vtail) from=5u to=5.9u
+meas tran idd_rx avg i(vsup) from=5u to=5.9u
+meas tran idd_off avg i(vsup) from=13.5u to=13.9u
+meas tran ok1 find v(bias_ok) at=5.9u
+meas tran ok2 find v(bias_ok) at=12.9u
+meas tran ok3 find v(bias_ok) at=19.9u
+let half = 0.5*vdd_f
+let err1 = abs(v(vbcg)/vbcg_rx1 - 1)
+let err2 = abs(v(vbcg)/vbcg_rx2 - 1)
+let err3 = abs(i(vtail)/itail_test - 1)
+
+* a failed measure keeps its old value, so every result starts at -1
+let tset1 = -1
+let tset2 = -1
+let tset3 = -1
+let tok1 = -1
+let tok2 = -1
+let tok3 = -1
+meas tran tset1 when err1=0.05 cross=last from=0 to=5.9u
+meas tran tset2 when err2=0.05 cross=last from=7u to=12.9u
+meas tran tset3 when err3=0.05 cross=last from=14u to=19.9u
+meas tran tok1 when v(bias_ok)=$&half rise=last from=0 to=5.9u
+meas tran tok2 when v(bias_ok)=$&half rise=last from=7u to=12.9u
+meas tran tok3 when v(bias_ok)=$&half rise=last from=14u to=19.9u
+
+let bad = 0
+if tset1 < 0 | tset2 < 0 | tset3 < 0 | tok1 < 0 | tok2 < 0 | tok3 < 0
+  echo "error: a start-up measure failed"
+  let bad = 1
+end
+if ok1 < 0.9*vdd_f | ok2 < 0.9*vdd_f | ok3 < 0.9*vdd_f
+  echo "error: bias_ok is not high before the next edge"
+  let bad = 1
+end
+if bad > 0
+  quit 1
+end
+
+* start times from the ramp start and from each rising edge
+let start_ramp = 1e6*max(vecmax(tset1), vecmax(tok1))
+let start_en = 1e6*(max(vecmax(tset2), vecmax(tok2)) - 7.001e-6)
+let start_test = 1e6*(max(vecmax(tset3), vecmax(tok3)) - 14.001e-6)
+let start_all = max(max(start_ramp, start_en), start_test)
+let itail_ua = 1e6*itail_test
+let itail_rx_ua = 1e6*itail_rx
+let idd_rx_ua = -1e6*idd_rx
+let idd_off_ua = -1e6*idd_off
+echo "start_ramp_us = $&start_ramp"
+echo "start_en_us = $&start_en"
+echo "start_test_us = $&start_test"
+echo "start_us = $&start_all"
+echo "vbcg_v = $&vbcg_rx1"
+echo "vbcas_rx_v = $&vbcas_rx"
+echo "vbcas_test_v = $&vbcas_test"
+echo "itail_ua = $&itail_ua"
+echo "itail_rx_ua = $&itail_rx_ua"
+echo "idd_rx_ua = $&idd_rx_ua"
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+.end

@@ -1,0 +1,29 @@
+Beatank P and N centre frequencies, each output alone
+.include cells/beatank.spice
+.include benches/board.spice
+.include benches/pins.spice
+
+vsup vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 1k
+vtest tests 0 0
+rtest tests test 1k
+vs emf 0 dc 0 ac 1
+
+xboard emf rf_inp rf_inn out_p out_n vdd 0 board
+xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 osc_clk bias_ok vdd 0 beatank
+xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
+xclk osc_clk vdd 0 clkload
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+ac lin 200 150meg 750meg
+let outp = v(out_p)
+let outn = -v(out_n)
+let pin = v(rf_inp)-v(rf_inn)
+wrdata imbalance.txt outp outn pin
+.endc
+.end

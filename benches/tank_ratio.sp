@@ -1,0 +1,39 @@
+Beatank tank capacitance ratio, codes 0 and 255 in one deck
+.include cells/beatank.spice
+.include benches/board.spice
+.include benches/pins.spice
+.param tcode=0
+
+vsup vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 1k
+vtest tests 0 0
+rtest tests test 1k
+vs emf 0 dc 0 ac 1
+
+xboard emf rf_inp rf_inn out_p out_n vdd 0 board
+xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 osc_clk bias_ok vdd 0 beatank
+xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={tcode}
+xclk osc_clk vdd 0 clkload
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+alterparam tcode=0
+reset
+ac lin 701 100meg 800meg
+let out = v(out_p)-v(out_n)
+let pin = v(rf_inp)-v(rf_inn)
+wrdata tank_code0.txt out pin
+
+alterparam tcode=255
+reset
+ac lin 701 100meg 800meg
+let out = v(out_p)-v(out_n)
+let pin = v(rf_inp)-v(rf_inn)
+wrdata tank_code255.txt out pin
+.endc
+.end

@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each note records a design failure met while building the circuit, its cause
+and its fix. Figures are from schematic simulations at the corner named.
+
+Input stage
+-----------
+
+Noise figure of 5.5 dB at code 128, tt.
+  The first input devices (l = 0.15 um, 140 um) put a quarter of the added noise
+  into flicker noise at 250 MHz. Fix: l = 0.35 um and 320 um (128 fingers of
+  2.5 um), which brought the figure to about 4.1 dB at the same current.
+
+Common-gate drains at 0.23 V at ss_cold.
+  With vbcas 0.36 V above its diode, the input devices had too little
+  drain-source voltage at the cold slow corner. Fix: the level resistor in the
+  cascode bias was lengthened, putting vbcas 0.46 V above its diode and the
+  drains near 0.3 V at ss_cold and 0.4 V at tt.
+
+Tuning array
+------------
+
+No model for a 1920 um switch.
+  The kit's nfet_01v8 bins stop at a width near 1000 um, so ngspice found no
+  model for bits 6 and 7 drawn as one device. Fix: those bits are two and four
+  copies of a 960 um, 192-finger switch, multiplied with m and mult.
+
+Bias
+----
+
+gm times R fell to 0.79 at ss_cold.
+  vbp sat at 0.36 V, so barrier lowering differed between the two 0.15 um core
+  devices. Fix: matched cascodes hold both core drains near 0.25 V, which gives
+  gm times R of 0.92 to 0.98.
+
+Kick node driven to -0.65 V at start-up.
+  The long start-up pull-up, switched by core_enb, dumped its channel charge
+  onto the kick node. Fix: the long pfet stays on, the follower's drain is
+  switched instead, and a 0.2 pF MIM sits on the kick node.
+
+2.15 V across a decode device.
+  Floating series nodes in the NAND and NOR were coupled below vss at logic
+  edges. Fix: small keepers tie each node to the gate output while its
+  rail-side device is off. A node of the core clamped the same way (x2) had
+  put 2.03 V across a core device.
+
+itail dipped to -0.3 V when its mirror leg turned on into the light pin.
+  Fix: a 1 pF MIM on itail inside the cell.
+
+No headroom for series pfet switches in the mirror legs.
+  The pfet threshold is about 1.05 V at -40 C, so a series switch left the
+  legs without headroom at ss and 1.62 V. Fix: the legs are switched at their
+  gates, with a long nfet pass device and a pfet pull-up.
+
+Self-test path
+--------------
+
+Five DC-coupled inverters latched at ss_cold.
+  Offsets and rectification were multiplied by the subthreshold gain of about
+  20 a stage. Fix: two DC-coupled gain stages, then AC coupling with a replica
+  bias before the inverters.
+
+Resistive feedback around each inverter killed the gain at ss_cold.
+  The feedback resistor was comparable to 1/gm of the weakly biased inverter.
+  Fix: resistor-loaded nfet gain stages in front, with a replica bias.
+
+One shared limiter header dropped 100 mV with 100 mV of ripple.
+  The inverters' switching current fed back into the gain stages through the
+  supply. Fix: a 16 um header for the gain stages and a separate one for the
+  inverters, which leaves about 20 mV of drop and 9 mV of ripple.
+
+The co-simulated counter read every edge twice.
+  An adc_bridge with in_low below in_high outputs X between the thresholds,
+  and Verilog takes both 0 to X and X to 1 as rising edges. Fix: in_low and
+  in_high are both vdd/2.
+
+The counter's outputs stayed unknown in the self-test bench.
+  Its reset was bias_ok, which is already high at the receive-mode operating
+  point, so the counter never saw a reset edge. Fix: the bench holds the
+  counter in reset while test is low, as the sequencer will be, and starts it
+  with bias_ok.
+
+The self-test bench lost its run to the co-simulation.
+  Icarus runs once in an ngspice session, so an AC sweep before or after the
+  transient re-initialised the co-simulation and failed. Fix: the receive
+  centre is taken in the same transient, from the response to a short pulse
+  from the source in receive mode, as the ratio of the spectra of the tank and
+  pin voltages. The first pulse, 1.5 ns long, had a spectral null at 667 MHz,
+  which the peak search found. It was shortened to 0.3 ns.
+
+The bias stopped between receive and test mode.
+  With en falling before test rose, both were low for 10 ns, which turned the
+  core off and dropped bias_ok. Fix: in the self-test bench test rises before
+  en falls. The decode keeps the oscillator off while en is high.
+
+Benches
+-------
+
+Source noise at 317 K instead of 290 K.
+  An ngspice 45 resistor given the instance parameter temp=16.85 made noise as
+  if at 317 K (checked against 4kTR with a lone resistor). Fix: the board's
+  source resistors are noiseless and rx_noise adds the 290 K source noise in the
+  noise factor, F = 1 + v_n,in^2 / (4 k 290 K 50 ohm).
+
+Supply ramp that did not start from zero.
+  A source with both a dc value and a pwl takes the dc value for the operating
+  point that starts a transient. Fix: rx_tran sets the pwl's first level by a
+  parameter, at full supply for the sweep that finds the centre and at zero for
+  the transient.
+
+p1db found no compression up to -9 dBm.
+  The input stage stays linear until the tank swing itself limits it. Fix: the
+  power steps reach 0 dBm. The tank swing at the top steps is far above the
+  device-voltage limit, which the bench prints as swing_v.
+
+Open observations
+-----------------
+
+On-switch gate to drain of 1.982 V at ff_cold.
+  With a bit's switch on, its gate is at vdd and its drain rings a few
+  millivolts below vss in test mode, so the pair reaches 1.982 V at codes 128
+  and 255 at ff_cold (selftest prints it as array_vdg_v). The device_voltage
+  row is taken at code 0 only, where bit 7 is off. This is left for the corner
+  work.

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. Each finding below was worked by
+hand from a concrete failing case. The table gives the fix that the design
+carries and the test or run that covers it. The status column says whether that
+test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Band edges at the corners. MIM spread of +13.7/-12.7 %, junctions near ±20 % with
+       temperature and the met3 bottom plate push code 255 above 200 MHz at ff_cold and code 0
+       below 512 MHz at ss_hot.
+     - blocks fc_top, fc_bottom, cap_ratio
+     - Code 0 placed near 600 MHz and code 255 near 184 MHz at typical. The bottom plate faces the
+       switch and is counted in the off capacitance.
+     - rx_ac and tank_ratio at every corner
+     - exists
+   * - R2
+     - NF at ss_hot. gm falls about 16 % at res high and 105 C while the device noise is 1.26 times
+       hotter than the 290 K source.
+     - risks nf
+     - 1/(gm+gmb) near 21 ohm at typical. The input devices use l = 0.35 um, which also keeps
+       their flicker noise low at 200 MHz.
+     - rx_noise at ss_hot, with the source noise taken at 290 K
+     - exists
+   * - R3
+     - The first self-test window can open before the bias has settled, so code 0 fails on a good part.
+     - risks selftest
+     - bias_ok from the bias is the sequencer's reset, then a STARTUP wait and a seen osc_clk.
+     - seq_bench case with a late oscillator
+     - sequencer not built
+   * - R4
+     - ngspice devices are noiseless in transient and the circuit is symmetric, so the oscillator
+       starts from round-off or not at all.
+     - risks selftest
+     - A 10 uA, 1 ns differential seed into the tank, printed by the bench.
+     - selftest at every corner
+     - exists
+   * - R5
+     - Codes 128 and 255 are reached only after hundreds of microseconds when the sweep starts at 0.
+     - risks selftest
+     - The sequencer latches code_pin as its start code.
+     - selftest through the sequencer in d_cosim
+     - sequencer not built; the code pins drive the array directly
+   * - R6
+     - A 25-bit frame does not fit the settle time, and code 255 has no slot.
+     - other
+     - A frame shifts during the next code's settle and window, and a last slot follows code 255.
+     - seq_bench decodes every frame
+     - sequencer not built
+   * - R7
+     - A dead oscillator or a stuck count LSB passes the checks.
+     - other
+     - COUNT_MIN_ANY on every code, a counter cleared from the ref_clk domain, WINDOW = 512 and each
+       count at least 2 below the previous one.
+     - seq_bench cases; the window counter's own testbench for the cleared count
+     - counter exists, checks not built
+   * - R8
+     - Powered up with TEST high and EN low, the sequencer never sees a reset.
+     - other
+     - bias_ok is the power-on reset.
+     - seq_reset with TEST high from time zero
+     - sequencer not built
+   * - R9
+     - A two-leg tail gives too little swing at code 127 at ss_cold and too much at code 0 fast and hot.
+     - other
+     - Four tail steps from code[7:6], a limiter that works from 0.1 V, swing held under 0.65 V.
+     - selftest prints the swing at every corner
+     - exists
+   * - R10
+     - The verification plan took about 140 CPU minutes.
+     - other
+     - Shorter imbalance sweeps, p1db as one stepped transient, selftest as one window.
+     - .ci/run prints its wall time
+     - exists
+   * - R11
+     - In receive mode a DC-coupled cross-coupled pair conducts above about 0.37 V per side.
+     - other
+     - The pair's gates are coupled through MIMs and biased at vdd/2 in receive mode, with the tail
+       held at vdd, so neither device turns on and no oxide sees more than vdd.
+     - p1db runs
+     - exists
+   * - R12
+     - In test mode at 1.98 V the idle cascode sees about 2.2 V.
+     - other
+     - vbcas goes to vdd in test mode.
+     - selftest prints the cascode's peak drain-source voltage
+     - exists
+
+A second review of the plan, also by reading, added two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Test mode at code 0, fast, 105 C and 1.98 V, with 0.5 V a side. The mixer's 2 pF passes
+       nearly the whole swing to its switches, whose 2 kohm loads return to vss, so the on switch
+       sees about 2.5 V from gate to source. No CI corner is fast and hot, and no row bounds
+       device voltage.
+     - other; reliability
+     - The mixer loads return to 0.6 V on the board. The project's own row device_voltage runs
+       selftest at ff_cold with the temperature set to 105 C, at code 0, and bounds the largest
+       probed terminal pair at 1.98 V.
+     - device_voltage row (1.92 V at the mixer switch in the last run)
+     - exists
+   * - S2
+     - The PASS count limits equal the band edges but are applied to the test-mode frequency, so a
+       2 % test-mode offset passes a part whose receive centre misses the band.
+     - other; wrong PASS
+     - COUNT_TOP_MIN and COUNT_BOTTOM_MAX must include the worst measured offset and the counting
+       error.
+     - seq_bench, once the sequencer exists
+     - sequencer not built; the rule stands in the pending list

@@ -1,0 +1,125 @@
+"""Generates the .dat inputs beside this script from closed-form responses.
+
+The files follow the table format of ngspice wrdata (wr_singlescale,
+wr_vecnames, numdgt=7). Rerun after changing a constant:
+python3 tests/cases/make_cases.py
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# parallel RLC tank driven by a transconductance
+TANK_F0 = 321.7e6
+TANK_Q = 14.0
+TANK_R = 900.0
+TANK_GM = 0.02
+TANK_L = TANK_R / (2 * np.pi * TANK_F0 * TANK_Q)
+TANK_C = 1 / ((2 * np.pi * TANK_F0) ** 2 * TANK_L)
+SWEEP = np.linspace(100e6, 800e6, 351)
+INPUT_OHMS = 25.0
+
+# two tones of unequal amplitude
+TONES = ((300e6, 0.2, 0.4), (330e6, 0.05, -1.1))
+TONE_DC = 0.3
+TONE_WINDOW = (20e-9, 110e-9)
+
+# receive transient
+RX_FREQ = 320e6
+RX_PIN = 5e-3
+RX_GAIN_DB = 24.0
+RX_POWER = (5e-3, 21.6e-3, 2e-3)
+RX_SETTLED = 10e-9
+RX_WINDOW = (30e-9, 90e-9)
+
+# tanh compression stepped through the powers
+P1DB_FREQ = 320e6
+P1DB_POWERS = (-40, -22, -19, -17, -16, -15, -14, -12)
+P1DB_STEP = 12e-9
+P1DB_SETTLE = 2e-9
+P1DB_OUT_LIMIT = 1.6
+P1DB_SLOPE = 6.3
+
+
+def tank_impedance(frequency):
+    omega = 2 * np.pi * frequency
+    return 1 / (1 / TANK_R + 1 / (1j * omega * TANK_L) + 1j * omega * TANK_C)
+
+
+def pin_voltage(frequency):
+    # steep and delayed, so that a peak taken on out alone lands elsewhere
+    return 0.5 * (TANK_F0 / frequency) ** 6 * np.exp(-2j * np.pi * frequency * 0.3e-9)
+
+
+def emf_amplitude(power_dbm):
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def p1db_windows():
+    return [(index * P1DB_STEP + P1DB_SETTLE, (index + 1) * P1DB_STEP) for index in range(len(P1DB_POWERS))]
+
+
+def jittered_time(stop, step, seed):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.7, 1.3, int(stop / step * 1.1) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def write(path, scale_name, scale, vectors):
+    names = [scale_name]
+    columns = [scale]
+    for vector, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [vector, vector]
+            columns += [values.real, values.imag]
+        else:
+            names.append(vector)
+            columns.append(values)
+    lines = [" " + "".join(f"{label:<15}" for label in names)]
+    for row in np.column_stack(columns):
+        lines.append("".join(f"{value: .7e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    pin = pin_voltage(SWEEP)
+    emf = np.ones_like(SWEEP, dtype=complex)
+    write(HERE / "rlc_tank.dat", "frequency", SWEEP, {
+        "out": TANK_GM * tank_impedance(SWEEP) * pin,
+        "pin": pin,
+        "term": emf * INPUT_OHMS / (INPUT_OHMS + 50),
+        "emf": emf,
+    })
+
+    time = jittered_time(120e-9, 50e-12, seed=1)
+    out = TONE_DC + sum(a * np.cos(2 * np.pi * f * time + phase) for f, a, phase in TONES)
+    write(HERE / "two_tone.dat", "time", time, {"out": out})
+
+    # cut mid-row, as when ngspice is killed while writing
+    text = (HERE / "two_tone.dat").read_text()
+    (HERE / "truncated.dat").write_text(text[: len(text) - 25])
+    (HERE / "empty.dat").write_text("")
+
+    time = jittered_time(100e-9, 40e-12, seed=2)
+    angle = 2 * np.pi * RX_FREQ * time
+    idle, active, ripple = RX_POWER
+    write(HERE / "rx_tran.dat", "time", time, {
+        "out": RX_PIN * 10 ** (RX_GAIN_DB / 20) * np.sin(angle + 2.0),
+        "pin": RX_PIN * np.sin(angle) + 0.9,
+        "supply_power": np.where(time < RX_SETTLED, idle, active + ripple * np.sin(2 * angle)),
+    })
+
+    time = jittered_time(len(P1DB_POWERS) * P1DB_STEP, 40e-12, seed=3)
+    step = np.minimum((time / P1DB_STEP).astype(int), len(P1DB_POWERS) - 1)
+    emf = emf_amplitude(np.array(P1DB_POWERS, dtype=float))[step] * np.sin(2 * np.pi * P1DB_FREQ * time)
+    write(HERE / "p1db_tanh.dat", "time", time, {
+        "out": P1DB_OUT_LIMIT * np.tanh(P1DB_SLOPE * emf),
+        "emf": emf,
+    })
+
+
+if __name__ == "__main__":
+    main()

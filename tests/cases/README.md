@@ -1,0 +1,15 @@
+# Test inputs
+
+The `.dat` files here are tables in the format of ngspice `wrdata` (with `wr_singlescale`, `wr_vecnames` and `option numdgt=7`).
+
+| File | Made by | Content |
+|---|---|---|
+| rlc_tank.dat | make_cases.py | AC response of a parallel RLC tank driven by a transconductance, with a 25 ohm input |
+| two_tone.dat | make_cases.py | Two tones of unequal amplitude on a DC level, on a jittered time grid |
+| rx_tran.dat | make_cases.py | Input and output tones and a supply power that steps up before the window |
+| p1db_tanh.dat | make_cases.py | A tone stepped through eight powers into a tanh compression |
+| truncated.dat | make_cases.py | two_tone.dat with its last row cut short |
+| empty.dat | make_cases.py | An empty file |
+| rlc_ngspice_ac.dat, rlc_ngspice_tran.dat | rlc_ngspice.sp | The same kind of tank and two tones, written by ngspice itself |
+
+The generated files are regenerated with `python3 tests/cases/make_cases.py`, and the ngspice ones with `cd tests/cases && ngspice -b rlc_ngspice.sp`.
