@@ -49,6 +49,9 @@ adac [d_done dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 d
 
 .control
 set num_threads=1
+echo "seed_ua = 10"
+echo "seed_ns = 1"
+echo "seed_at_ns = 292"
 run
 
 meas tran done_v find v(done) at=3.19u

@@ -1,8 +1,8 @@
 .subckt lna_cg rf_inp rf_inn out_p out_n vbcg vbcas vss
 
 * common-gate pair, 128:1 copies of the bias reference finger
-* 5.5 mA each for 1/(gm+gmb) near 21 ohm at tt
-* l of 0.35 um keeps flicker noise at the band bottom under a tenth of the total
+* 5.5 mA each, 1/(gm+gmb) of 18 ohm at tt and 15 to 21 ohm over the corners
+* l of 0.35 um for low flicker noise at the band bottom
 XM1P xp vbcg rf_inp vss sky130_fd_pr__nfet_01v8 w=320 l=0.35 nf=128 ad=46.4 as=47.125 pd=357.12 ps=362.7
 XM1N xn vbcg rf_inn vss sky130_fd_pr__nfet_01v8 w=320 l=0.35 nf=128 ad=46.4 as=47.125 pd=357.12 ps=362.7
 

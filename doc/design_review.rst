@@ -30,8 +30,8 @@ test exists in the project now.
      - NF at ss_hot. gm falls about 16 % at res high and 105 C while the device noise is 1.26 times
        hotter than the 290 K source.
      - risks nf
-     - 1/(gm+gmb) near 21 ohm at typical. The input devices use l = 0.35 um, which also keeps
-       their flicker noise low at 200 MHz.
+     - 5.5 mA a side. The input devices use l = 0.35 um, which keeps their flicker noise low at
+       200 MHz and gives 1/(gm+gmb) of 18 ohm at typical and 21 ohm at ss_hot.
      - rx_noise at ss_hot, with the source noise taken at 290 K
      - exists
    * - R3

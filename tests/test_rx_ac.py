@@ -7,19 +7,12 @@ import numpy as np
 import pytest
 
 import make_cases as cases
+from printed import parse_figures
 from beatank import MeasureError, measure, rx_ac
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BAND = (200e6, 512e6)
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return figures
 
 
 def tank_rejection_db(q):

@@ -6,17 +6,10 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 
 import make_cases as cases
+from printed import parse_figures
 from beatank import MeasureError, measure, p1db, rx_tran, tones, wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return figures
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -82,7 +82,8 @@ stands in signoff/pending.
     make test     # pytest, the counter's testbench, then signoff run on every configuration
 
 `bash .ci/run` installs the Python packages, runs `make test`, prints
-signoff/pending and its own wall time.
+signoff/pending and its own wall time. On an 8-core machine it took 8 min 4 s
+for this revision's first run, of which the sign-off's spec check took 478 s.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
@@ -92,8 +93,11 @@ vdd are put in front of it for each run.
 
 This is the first cut: the whole circuit as transistors, with a bench for
 every transistor row of the specification. Every binding transistor row is met
-on the schematic at all four corners of the sign-off run, and the stretch NF
-row is missed at ss_hot (5.40 dB against 4.6 dB). The Python model, the
+on the schematic at all four corners of the sign-off run, with the least
+margin on NF at ss_hot and code 255 (5.40 dB against 5.5 dB). The stretch NF
+row is missed there (against 4.6 dB). The project's own device_voltage row
+runs the self-test at code 0 with fast devices, 1.98 V and 105 C, and bounds
+the largest probed terminal pair (1.92 V, at the mixer switch). The Python model, the
 self-test sequencer beyond its window counter, the sequencer's flow, the
 drawn array, the planted faults and the datasheet are not built yet, and
 stand in signoff/pending. In the self-test bench the code pins drive the
