@@ -40,10 +40,10 @@ passive-mixer load on each output, whose 2 kohm loads return to 0.6 V.
 
 ## Results at typical
 
-Each figure below comes from `signoff run signoff/beatank.toml` on this
-revision, simulated on the schematic (no layout is extracted yet) at tt
-(1.80 V, 27 C). The full table over the corners is left in
-build/signoff/beatank/spec/table.md by that run.
+Each figure below comes from one `signoff run signoff/beatank.toml` on the
+netlists of commit d26611b, simulated on the schematic (no layout is extracted
+yet) at tt (1.80 V, 27 C). The full table over the corners is left in
+build/signoff/beatank/spec/table.md by such a run.
 
 | Figure | Code 0 | Code 128 | Code 255 | Limit |
 |---|---|---|---|---|
@@ -82,8 +82,8 @@ stands in signoff/pending.
     make test     # pytest, the counter's testbench, then signoff run on every configuration
 
 `bash .ci/run` installs the Python packages, runs `make test`, prints
-signoff/pending and its own wall time. On an 8-core machine it took 8 min 4 s
-for this revision's first run, of which the sign-off's spec check took 478 s.
+signoff/pending and its own wall time. On an 8-core machine its run at commit
+09d3072 took 8 min 50 s, of which the sign-off's spec check took 522 s.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
@@ -97,8 +97,8 @@ on the schematic at all four corners of the sign-off run, with the least
 margin on NF at ss_hot and code 255 (5.40 dB against 5.5 dB). The stretch NF
 row is missed there (against 4.6 dB). The project's own device_voltage row
 runs the self-test at code 0 with fast devices, 1.98 V and 105 C, and bounds
-the largest probed terminal pair (1.92 V, at the mixer switch). The Python model, the
-self-test sequencer beyond its window counter, the sequencer's flow, the
+the largest probed terminal pair (1.92 V, at the mixer switch, in the CI run
+at commit d26611b). The Python model, the self-test sequencer beyond its window counter, the sequencer's flow, the
 drawn array, the planted faults and the datasheet are not built yet, and
 stand in signoff/pending. In the self-test bench the code pins drive the
 array directly, since the sequencer that will own the code in test mode is
