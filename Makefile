@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main plots test pytest signoff clean
+.PHONY: all main plots test pytest signoff crossings clean
 
 all: main
 
@@ -25,6 +25,13 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# shortest bench of each block at the crossed corners, outside CI
+CROSSINGS := ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
+JOBS ?= 4
+crossings: rtl
+	signoff sim benches/crossings.toml rx_ac rx_noise selftest bias_start limiter_prescaler \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
