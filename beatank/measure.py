@@ -39,13 +39,17 @@ def peak(frequency, gain_db):
 
 
 def gain_at(frequency, gain_db, at):
+    return value_at(frequency, gain_db, at)
+
+
+def value_at(frequency, values, at):
     frequency = np.asarray(frequency, dtype=float)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(
             f"{at / 1e6:.6g} MHz lies outside the data "
             f"({frequency[0] / 1e6:.6g} to {frequency[-1] / 1e6:.6g} MHz)"
         )
-    return float(CubicSpline(frequency, gain_db)(at))
+    return float(CubicSpline(frequency, values)(at))
 
 
 def input_impedance(term, emf, source_ohms=REFERENCE_OHMS):
@@ -55,6 +59,15 @@ def input_impedance(term, emf, source_ohms=REFERENCE_OHMS):
     if np.any(drop == 0):
         raise MeasureError("emf equals term at some point, so the input impedance is infinite")
     return source_ohms * term / drop
+
+
+def pin_impedance(pin, term, emf, source_ohms=REFERENCE_OHMS):
+    """Impedance at the pins, from their voltage and the current that the source drop gives."""
+    pin = np.asarray(pin)
+    drop = np.asarray(emf) - np.asarray(term)
+    if np.any(drop == 0):
+        raise MeasureError("emf equals term at some point, so no current flows into the pins")
+    return source_ohms * pin / drop
 
 
 def s11_worst_db(frequency, zin, band, z0=REFERENCE_OHMS):
@@ -188,6 +201,44 @@ def compression_point(powers_dbm, gains_db, drop_db=1.0):
     index = int(below[0])
     fraction = (-drop_db - compression[index - 1]) / (compression[index] - compression[index - 1])
     return float(powers_dbm[index - 1] + fraction * (powers_dbm[index] - powers_dbm[index - 1]))
+
+
+def peak_in(time, values, start, stop):
+    """Largest sample over a window, the window's ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start, stop = _inside(time, start, stop)
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return float(max(np.max(values[inside], initial=-np.inf), *ends))
+
+
+def crossing_power(powers_dbm, levels, limit):
+    """First power at which a level rising with power reaches limit.
+
+    The power is interpolated linearly between the steps around the crossing.
+    When no step reaches the limit, the top step is returned with reached
+    False, so the true crossing lies above it. A limit reached at the first
+    step is an error, because the crossing then lies below the data.
+    """
+    powers_dbm = np.asarray(powers_dbm, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if len(powers_dbm) < 2 or len(powers_dbm) != len(levels):
+        raise MeasureError("at least two steps, each with a power and a level, are needed")
+    if np.any(np.diff(powers_dbm) <= 0):
+        raise MeasureError("the step powers must increase")
+
+    over = np.nonzero(levels >= limit)[0]
+    if over.size == 0:
+        return float(powers_dbm[-1]), False
+    index = int(over[0])
+    if index == 0:
+        raise MeasureError(
+            f"{levels[0]:.4g} V at the first step ({powers_dbm[0]:.6g} dBm) already reaches "
+            f"{limit:g} V, so the steps must start lower"
+        )
+    fraction = (limit - levels[index - 1]) / (levels[index] - levels[index - 1])
+    return float(powers_dbm[index - 1] + fraction * (powers_dbm[index] - powers_dbm[index - 1])), True
 
 
 def impulse_peak(time, out, pin, start, stop, band, step=5e-12, resolution=100e3):

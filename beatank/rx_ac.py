@@ -28,17 +28,21 @@ def figures(path):
         raise MeasureError(f"1.2 fc is beyond the sweep: {err}") from None
 
     zin = measure.input_impedance(term, emf)
+
+    # one side of the balanced input, so half the differential impedance
+    side = measure.pin_impedance(pin, term, emf) / 2
     return {
         "fc_mhz": centre / 1e6,
         "gain_db": peak_db,
         "rej20_db": peak_db - above,
         "s11_db": measure.s11_worst_db(frequency, zin, BAND),
+        "rin_ohm": measure.value_at(frequency, side.real, centre),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="beatank.rx_ac", description="Centre, gain, rejection and S11 from an AC sweep."
+        prog="beatank.rx_ac", description="Centre, gain, rejection, S11 and input resistance from an AC sweep."
     )
     parser.add_argument("file", help="wrdata output with complex out, pin, term and emf")
     args = parser.parse_args(argv)

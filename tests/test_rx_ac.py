@@ -105,3 +105,26 @@ def test_rejection_beyond_sweep(tmp_path):
     write_tank(path, np.linspace(100e6, 360e6, 131))
     with pytest.raises(MeasureError, match="1.2 fc is beyond"):
         rx_ac.figures(path)
+
+
+def test_pin_resistance_one_side():
+    figures = rx_ac.figures(CASES / "pin_network.dat")
+    side = cases.pin_side_impedance(figures["fc_mhz"] * 1e6)
+    assert figures["rin_ohm"] == pytest.approx(side.real, rel=1e-3)
+
+
+def test_pin_resistance_from_ngspice():
+    # rlc_ngspice.sp puts 15 ohm across its differential pins
+    assert rx_ac.figures(CASES / "rlc_ngspice_ac.dat")["rin_ohm"] == pytest.approx(7.5, rel=1e-4)
+
+
+def test_pin_impedance_resistor():
+    emf = np.ones(5, dtype=complex)
+    term = emf * 25 / 75
+    pin = term * 15 / 25
+    assert np.allclose(measure.pin_impedance(pin, term, emf), 15.0)
+
+
+def test_pin_impedance_no_current():
+    with pytest.raises(MeasureError, match="no current"):
+        measure.pin_impedance(np.ones(3), np.ones(3), np.ones(3))

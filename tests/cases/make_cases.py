@@ -42,6 +42,28 @@ P1DB_SETTLE = 2e-9
 P1DB_OUT_LIMIT = 1.6
 P1DB_SLOPE = 6.3
 
+# device-voltage groups of the stepped transient, each base + slope * |out|
+# osc_pair takes over from cascode and reaches 1.98 V between -16 and -15 dBm,
+# while on_switch passes 1.98 V early and must not count
+P1DB_GROUPS = {
+    "cascode": (1.05, 0.7),
+    "common_gate": (0.85, 0.1),
+    "osc_pair": (0.95, 1.1),
+    "array_off": (0.99, 0.6),
+    "limiter": (0.0, 0.02),
+    "mixer": (1.2, 0.6),
+    "on_switch": (1.97, 0.05),
+}
+
+# balanced source into one pin network a side: coupling cap, then the
+# input resistance with pad capacitance and a choke across it
+PIN_SOURCE = 25.0
+PIN_COUPLING = 1e-9
+PIN_R = 18.0
+PIN_C = 1.2e-12
+PIN_CHOKE = 780e-9
+PIN_CHOKE_R = 2.0
+
 
 def tank_impedance(frequency):
     omega = 2 * np.pi * frequency
@@ -51,6 +73,12 @@ def tank_impedance(frequency):
 def pin_voltage(frequency):
     # steep and delayed, so that a peak taken on out alone lands elsewhere
     return 0.5 * (TANK_F0 / frequency) ** 6 * np.exp(-2j * np.pi * frequency * 0.3e-9)
+
+
+def pin_side_impedance(frequency):
+    omega = 2 * np.pi * frequency
+    choke = PIN_CHOKE_R + 1j * omega * PIN_CHOKE
+    return 1 / (1 / PIN_R + 1j * omega * PIN_C + 1 / choke)
 
 
 def emf_amplitude(power_dbm):
@@ -115,9 +143,22 @@ def main():
     time = jittered_time(len(P1DB_POWERS) * P1DB_STEP, 40e-12, seed=3)
     step = np.minimum((time / P1DB_STEP).astype(int), len(P1DB_POWERS) - 1)
     emf = emf_amplitude(np.array(P1DB_POWERS, dtype=float))[step] * np.sin(2 * np.pi * P1DB_FREQ * time)
-    write(HERE / "p1db_tanh.dat", "time", time, {
-        "out": P1DB_OUT_LIMIT * np.tanh(P1DB_SLOPE * emf),
-        "emf": emf,
+    out = P1DB_OUT_LIMIT * np.tanh(P1DB_SLOPE * emf)
+    vectors = {"out": out, "emf": emf}
+    for name, (base, slope) in P1DB_GROUPS.items():
+        vectors[name] = base + slope * np.abs(out)
+    write(HERE / "p1db_tanh.dat", "time", time, vectors)
+
+    # differential quantities, as rx_ac.sp writes them
+    side = pin_side_impedance(SWEEP)
+    series = 1 / (2j * np.pi * SWEEP * PIN_COUPLING)
+    half = 0.5 / (PIN_SOURCE + series + side)
+    pin = 2 * half * side
+    write(HERE / "pin_network.dat", "frequency", SWEEP, {
+        "out": TANK_GM * tank_impedance(SWEEP) * pin,
+        "pin": pin,
+        "term": 2 * half * (series + side),
+        "emf": np.ones_like(SWEEP, dtype=complex),
     })
 
 

@@ -7,7 +7,8 @@ The `.dat` files here are tables in the format of ngspice `wrdata` (with `wr_sin
 | rlc_tank.dat | make_cases.py | AC response of a parallel RLC tank driven by a transconductance, with a 25 ohm input |
 | two_tone.dat | make_cases.py | Two tones of unequal amplitude on a DC level, on a jittered time grid |
 | rx_tran.dat | make_cases.py | Input and output tones and a supply power that steps up before the window |
-| p1db_tanh.dat | make_cases.py | A tone stepped through eight powers into a tanh compression |
+| p1db_tanh.dat | make_cases.py | A tone stepped through eight powers into a tanh compression, with device-voltage groups that rise with the output |
+| pin_network.dat | make_cases.py | The tank of rlc_tank.dat behind a balanced 50 ohm source, a 1 nF coupling capacitor and an 18 ohm input with pad capacitance and a choke on each side |
 | truncated.dat | make_cases.py | two_tone.dat with its last row cut short |
 | empty.dat | make_cases.py | An empty file |
 | rlc_ngspice_ac.dat, rlc_ngspice_tran.dat | rlc_ngspice.sp | The same kind of tank and two tones, written by ngspice itself |
