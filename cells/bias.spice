@@ -57,12 +57,12 @@ XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=9 ad=7.25 as=7.25 
 XMN22 vbcg vbcg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; one finger of the input device
 XMN23 vbcg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 5.6 pf
 
-* cascode bias
-XMP23 vbcas vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; half of iref
-XR3 vbcas cas_mid vss sky130_fd_pr__res_high_po w=1.41 l=47 ; 0.46 v above the diode, 0.3 v on the input devices
-XMN24 cas_mid cas_mid cas_foot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; tracks the cascode vgs
-XMN25 cas_foot rx_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; few mv drop
-XMP24 vbcas osc_onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pulls 5.6 pf to vdd
+* cascode gates, at vdd in both modes
+* A level below vdd would leave the common-gate drains near 0.35 V, and the
+* cascode alone would take the tank's peak. At vdd the drains sit one cascode
+* vgs below the supply (0.6 V at ss_cold, 1.0 V at ff_cold), so the two devices
+* share it.
+XMP24 vbcas core_enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pulls 5.6 pf to vdd
 XMN26 vbcas core_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks vbcas low when off
 
 * oscillator tail
