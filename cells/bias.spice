@@ -53,8 +53,8 @@ XMN21 vbp_osc osc_on vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 a
 XMP21 vbp_osc osc_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks the leg off
 
 * lna reference
-XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 ; 5.5 ma in each 128-finger input device
-XMN22 vbcg vbcg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; one finger of the input device
+XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 2.8 ma in each 384-finger input device, trimmed for s11 at ff_cold
+XMN22 vbcg vbcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; four fingers of the input device
 XMN23 vbcg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 5.6 pf
 
 * cascode gates, at vdd in both modes
