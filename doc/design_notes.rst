@@ -18,6 +18,64 @@ Common-gate drains at 0.23 V at ss_cold.
   cascode bias was lengthened, putting vbcas 0.46 V above its diode and the
   drains near 0.3 V at ss_cold and 0.4 V at tt.
 
+Cascode drain-source voltage above 1.98 V from -19 dBm at ff_cold.
+  The cascode bias left the common-gate drains at 0.3 to 0.4 V, so under a
+  large input the cascode alone took the tank's peak, and the safe input at
+  code 128 was -14.7 dBm at tt and -19.8 dBm at ff_cold. A drain near half the
+  supply was out of reach with a level below vdd: the cascode's vgs is about
+  0.95 V once its source sits high, and the pfet that made the level was already
+  out of saturation at ss_hot. Fix: vbcas is taken to vdd in receive mode as
+  in test mode, and the level branch is removed. The common-gate drains now
+  sit at 0.66 V at ss_hot and ss_cold, 0.85 V at tt and 1.05 V at ff_cold, and
+  the cascode's peak at -17 dBm, ff_cold, fell from 2.12 V to 1.41 V. The
+  oscillator pair now sets the safe input.
+
+Noise figure of 5.40 dB at ss_hot and code 255.
+  The input pair made 85 % of the output noise there, a fifth of it flicker.
+  More gm at the same current was not open, because S11 at ff_cold, where
+  1/(gm+gmb) is lowest, was already -12.8 dB, and the cascode change above
+  took it to -11.4 dB by raising the input devices' current 6 %. Each attempt
+  below widened the input devices at l = 0.35 um and trimmed their current
+  (XMP22) until S11 at ff_cold came near -12.3 dB. The figures are from the
+  rx_ac and rx_noise analyses run in ngspice with the sign-off corners' model
+  lines, and the kept attempt was rerun through signoff.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Input devices
+       - Current a side, tt
+       - NF, ss_hot, worst code
+       - S11, ff_cold
+       - Result
+     * - 1
+       - 640 um, 256 fingers, one-finger reference, XMP22 12.5 um
+       - 3.4 mA
+       - 5.25 dB (code 255)
+       - -12.4 dB
+       - short of 5.2 dB
+     * - 2
+       - 960 um, 384 fingers, four-finger reference, XMP22 28 um
+       - 2.8 mA
+       - 5.15 dB (code 255)
+       - -12.3 dB
+       - kept
+     * - 3
+       - 1280 um, 512 fingers, four-finger reference, XMP22 16.8 um
+       - 2.5 mA
+       - 5.10 dB (code 0)
+       - -12.1 dB
+       - not kept
+
+  At nearly the first cut's current (11.2 mA at tt), attempt 1 reached
+  4.55 dB but put S11 at ff_cold at -8.5 dB. In attempt 3 the worst code moved
+  to code 0, where the larger capacitance on the common-gate drains raised the
+  cascodes' share of the noise from 2.3 % to 3.8 %, and S11 kept only 0.1 dB
+  of margin. With attempt 2 the input pair makes 84 % of the output noise at
+  ss_hot and code 255, of which flicker is 7 %, and the margin is 0.35 dB.
+  The receive current fell from 12.2 mA to 6.0 mA at tt.
+
 Tuning array
 ------------
 
@@ -116,6 +174,20 @@ p1db found no compression up to -9 dBm.
 
 Open observations
 -----------------
+
+Safe input below -18 dBm at code 0.
+  In receive mode the oscillator pair's gates sit at vdd/2 and take 80 % of
+  the opposite side's swing, so its drain-to-gate voltage is vdd/2 plus 1.8
+  times the swing. At code 0, where the gain is highest, it reaches 1.98 V
+  at -19.3 dBm at tt and at -18.4 dBm to -20.2 dBm over the corners (p1db).
+  At code 255 the safe input is -10.0 dBm to -14.1 dBm. The pair's receive
+  gate bias is the place to gain it back, against its margin to conduction.
+
+On switches in the p1db bench.
+  An on switch of the array, and the limiter's input clamp, has its gate at
+  vdd and a drain that its own channel holds at vss, so it reads the supply
+  plus the ripple across its on resistance. p1db keeps these out of safe_dbm
+  and prints them as on_switch_max_v, 2.00 V at 0 dBm at ff_cold, code 128.
 
 On-switch gate to drain of 1.982 V at ff_cold.
   With a bit's switch on, its gate is at vdd and its drain rings a few

@@ -129,3 +129,40 @@ A second review of the plan, also by reading, added two cases.
        error.
      - seq_bench, once the sequencer exists
      - sequencer not built; the rule stands in the pending list
+
+A review of the first cut ran the landed circuit and added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R13
+     - The stretch P1dB is reached with the tank near 3.9 V peak. The cascode alone took the tank's
+       peak, because the common-gate drains sat at 0.3 to 0.4 V, and passed 1.98 V from drain to
+       source at -19 dBm at ff_cold.
+     - reliability; stretch p1db reads too well
+     - vbcas is at vdd in receive mode as in test mode, which puts the common-gate drains one
+       cascode vgs below the supply. p1db prints the largest probed terminal pair at every step and
+       safe_dbm, and the project row safe_input holds safe_dbm at -18 dBm or more at code 128.
+     - p1db at codes 0, 128 and 255 at every corner; safe_input row
+     - exists; code 0 stays below -18 dBm, set by the oscillator pair
+   * - R14
+     - The input devices have 1/(gm+gmb) of 18 ohm at tt, against the 25 ohm of the
+       specification's input stage.
+     - departure from the block description
+     - rx_ac prints rin_ohm at the centre, and the README states the departure, its reason and cost.
+     - rx_ac at every corner
+     - exists
+   * - R15
+     - NF at ss_hot and code 255 was 5.40 dB against 5.5 dB.
+     - margin
+     - Input devices of 384 fingers at half the current, trimmed for S11 at ff_cold, which gives
+       5.15 dB there.
+     - rx_noise at ss_hot; rerun on the extracted array once it exists
+     - exists

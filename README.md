@@ -24,8 +24,8 @@ TEST pin.
 
 | Cell | File | Content |
 |---|---|---|
-| lna_cg | cells/lna_cg.spice | Common-gate pair, 320 um by 0.35 um (128 fingers), 5.5 mA a side, cascodes of 100 um, 5 pF MIM decoupling on both gate biases |
-| bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd in test mode), itail and bias_ok |
+| lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), 2.8 mA a side, cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on both gate biases |
+| bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd whenever the bias runs), itail and bias_ok |
 | tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 30 um, each switch node held at vmid through 200 kohm |
 | tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
 | osc_pair | cells/osc_pair.spice | Cross-coupled pair of 60 um coupled through MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 |
@@ -40,28 +40,82 @@ passive-mixer load on each output, whose 2 kohm loads return to 0.6 V.
 
 ## Results at typical
 
-Each figure below comes from one `signoff run signoff/beatank.toml` on the
-netlists of commit d26611b, simulated on the schematic (no layout is extracted
-yet) at tt (1.80 V, 27 C). The full table over the corners is left in
-build/signoff/beatank/spec/table.md by such a run.
+Each figure below comes from `signoff sim` runs of the single benches on the
+netlists of commit 4002e32, simulated on the schematic (no layout is extracted
+yet) at tt (1.80 V, 27 C). The same runs cover the other three corners, and
+every binding transistor row is met at all four.
 
 | Figure | Code 0 | Code 128 | Code 255 | Limit |
 |---|---|---|---|---|
-| Gain, pins to tank at centre (dB) | 31.4 | 27.4 | 25.0 | at least 12 |
-| Centre frequency (MHz) | 601.5 | | 183.6 | at least 512 / at most 200 |
-| Rejection 20 % above centre (dB) | 13.1 | 16.6 | 16.9 | at least 10 |
-| Worst S11, 200 to 512 MHz (dB) | -16.2 | -16.0 | -16.1 | -10 or better |
-| NF from .noise, source at 290 K (dB) | 3.78 | 4.09 | 4.30 | 5.5 or less |
-| Test-mode count against receive centre (%) | 0.53 | 0.20 | 0.26 | within 5 |
-| Input P1dB (dBm, stretch) | | -4.4 | | -18 or more |
+| Gain, pins to tank at centre (dB) | 31.8 | 27.8 | 25.4 | at least 12 |
+| Centre frequency (MHz) | 600.2 | | 183.6 | at least 512 / at most 200 |
+| Rejection 20 % above centre (dB) | 13.4 | 16.8 | 17.0 | at least 10 |
+| Worst S11, 200 to 512 MHz (dB) | -15.0 | -15.0 | -15.0 | -10 or better |
+| NF from .noise, source at 290 K (dB) | 3.82 | 3.84 | 3.96 | 5.5 or less |
+| Test-mode count against receive centre (%) | 0.75 | 0.24 | 0.24 | within 5 |
+| Input P1dB (dBm, stretch) | | -4.3 | | -18 or more |
+| Largest safe input (dBm) | -19.3 | -14.8 | -12.1 | -18 or more at code 128 |
 
 | Figure | Value | Limit |
 |---|---|---|
 | Tank capacitance ratio, code 255 over code 0 | 10.7 | at least 8 |
-| Receive power (mW) | 21.9 | 30 or less |
-| Transient gain from power-up, code 128 (dB) | 27.4 | at least 12 |
-| Bias start-up (us) | 1.16 | 10 or less |
-| Ring-down after a kick, code 255 (dB) | 49.3 | at least 20 |
+| Receive power (mW) | 10.8 | 30 or less |
+| Transient gain from power-up, code 128 (dB) | 27.8 | at least 12 |
+| Bias start-up (us) | 1.17 | 10 or less |
+| Ring-down after a kick, code 255 (dB) | 48.9 | at least 20 |
+
+NF at ss_hot, the worst corner, is 5.00, 5.01 and 5.15 dB at codes 0, 128
+and 255.
+
+## Input resistance
+
+The specification's input stage has 1/gm of 25 ohm a side. Beatank's input
+devices have 1/(gm+gmb) of 17.7 ohm at tt (15.3 ohm at ff_cold, 20.6 ohm at
+ss_hot and 21.0 ohm at ss_cold), which is a departure from that description.
+The reason is noise at ss_hot. There gm+gmb falls with the high resistor
+corner and 105 C while the devices are hotter than the 290 K source, and the
+same devices biased for about 24 ohm at tt give 5.97 dB at code 255, above
+the 5.5 dB limit. The cost is return loss at the fast cold corner, where the
+input resistance is lowest: S11 is -12.3 dB at ff_cold against -18.3 dB for
+the 24 ohm bias. The 24 ohm bias would also take 1.8 mA less.
+
+rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
+centre. It is taken from the pin voltage and the source's current, so it
+includes the choke and the pad capacitance on the pin.
+
+| Corner | rin_ohm, code 0 | code 128 | code 255 | Worst S11, code 0 / 128 / 255 (dB) |
+|---|---|---|---|---|
+| tt | 17.95 | 18.08 | 18.04 | -15.05 / -14.98 / -14.98 |
+| ss_hot | 20.72 | 20.99 | 20.98 | -18.82 / -18.67 / -18.67 |
+| ss_cold | 21.04 | 21.36 | 21.35 | -19.28 / -19.14 / -19.15 |
+| ff_cold | 15.69 | 15.72 | 15.67 | -12.35 / -12.31 / -12.31 |
+
+## Largest safe input
+
+Under a large input the tank swings far above the supply before the gain
+compresses, so the absolute maximum input is set by device voltage. p1db
+steps a tone at the code's centre from -40 to 0 dBm and prints, for every
+step, the largest voltage across a terminal pair of the devices on the tank
+and the input in receive mode: the cascodes, the common-gate devices, the
+oscillator pair, the array's off switches, the limiter's input devices and
+the board's mixer switches. safe_dbm is the available power at which that
+voltage first reaches 1.98 V. An array switch that is on, and the limiter's
+input clamp, have their gates at vdd against a drain that their own channel
+holds at vss, so they read the supply plus a few tens of millivolts of ripple
+whatever the input. They are printed apart as on_switch_max_v and left out of
+safe_dbm.
+
+| Corner | safe_dbm, code 0 | code 128 | code 255 |
+|---|---|---|---|
+| tt | -19.3 | -14.8 | -12.1 |
+| ss_hot | -18.4 | -12.8 | -10.0 |
+| ss_cold | -18.8 | -13.6 | -10.5 |
+| ff_cold | -20.2 | -16.5 | -14.1 |
+
+The project row safe_input holds safe_dbm at -18 dBm or more at code 128. At
+every corner and code the oscillator pair's drain-to-gate voltage reaches the
+limit first. Code 0, where the gain is highest, stays below -18 dBm at every
+corner.
 
 The curves below come from `make main` (rx_ac and rx_noise at tt, schematic).
 
@@ -93,13 +147,13 @@ vdd are put in front of it for each run.
 
 This is the first cut: the whole circuit as transistors, with a bench for
 every transistor row of the specification. Every binding transistor row is met
-on the schematic at all four corners of the sign-off run, with the least
-margin on NF at ss_hot and code 255 (5.40 dB against 5.5 dB). The stretch NF
-row is missed there (against 4.6 dB). The project's own device_voltage row
-runs the self-test at code 0 with fast devices, 1.98 V and 105 C, and bounds
-the largest probed terminal pair (1.92 V, at the mixer switch, in the CI run
-at commit d26611b). The Python model, the self-test sequencer beyond its window counter, the sequencer's flow, the
-drawn array, the planted faults and the datasheet are not built yet, and
-stand in signoff/pending. In the self-test bench the code pins drive the
-array directly, since the sequencer that will own the code in test mode is
-not built yet.
+on the schematic at all four corners, with the least margin on NF at ss_hot
+and code 255 (5.15 dB against 5.5 dB). The stretch NF row is missed at ss_hot
+(against 4.6 dB). The project's own device_voltage row runs the self-test at
+code 0 with fast devices, 1.98 V and 105 C, and bounds the largest probed
+terminal pair (1.92 V, at the mixer switch). The Python model, the self-test
+sequencer beyond its window counter, the sequencer's flow, the drawn array,
+the planted faults and the datasheet are not built yet, and stand in
+signoff/pending. In the self-test bench the code pins drive the array
+directly, since the sequencer that will own the code in test mode is not
+built yet.
