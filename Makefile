@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main plots test pytest signoff crossings clean
+.PHONY: all main plots test pytest layout signoff crossings clean
 
 all: main
 
@@ -20,7 +20,15 @@ pytest:
 # every test, then the whole sign-off on each configuration
 test: rtl pytest rtl-test signoff
 
-signoff: rtl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# drawn tuning array, rebuilt every time from its script
+layout:
+	rm -f build/gds/tune_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tune_array.tcl < /dev/null
+	test -s build/gds/tune_array.gds
+
+signoff: rtl layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
