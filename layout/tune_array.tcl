@@ -14,18 +14,18 @@ set unit_w 11.56
 set unit_h 10.1
 set channel 7.4
 
-# bit of each unit by column, bottom row first, -1 for the shorted dummy
+# bits by column from the bottom row, -1 for the shorted dummy
 set full_bits {7 6 7 5 7 6 7}
 set centre_left {4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4}
 set centre_right [lreplace [lreverse $centre_left] 7 7 -1]
 set track_bits {1 3 4 2 0}
 
-# buses below the array, top first
+# buses under the array
 set bus_width {7 3.0 6 3.0 5 2.0 4 1.6 3 1.2 2 1.2 1 1.2 0 1.2}
 set row_y -34.5
 set gate_top [expr {$row_y - 10.5}]
 
-# switch row from the centre line outwards: bit, fingers of 15 um
+# switch cells outwards from the centre, bit and fingers
 set switches {0 2 1 4 2 8 3 16 4 32 5 64 6 64 6 64 7 64 7 64 7 64 7 64}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -115,7 +115,7 @@ proc gate_range {bit} {
 
 load tune_half
 
-# units, ring of dummies tied to vss
+# units and dummy ring
 for {set k 0} {$k < 18} {incr k} {
     for {set j 0} {$j < 18} {incr j} {
         place_unit $k $j
@@ -138,7 +138,7 @@ for {set j 0} {$j < 17} {incr j} {
     }
 }
 
-# top plates to the output bar on met5
+# top plates to met5
 set bar_y [expr {[row_y 17] + $unit_h + 1.0}]
 for {set k 1} {$k < 17} {incr k} {
     set x [unit_cap_x $k]
@@ -146,7 +146,9 @@ for {set k 1} {$k < 17} {incr k} {
 }
 rect m5 [expr {[unit_cap_x 1] - 1.0}] $bar_y [expr {[unit_cap_x 16] + 1.0}] [expr {$bar_y + 4.0}]
 
-# whole columns: bottom plates joined on met3, out on met2 past the dummy row
+# whole columns
+# the exit tab sits on the contact side to keep 1.34 um from the capm of the
+# dummy below and of the next column
 for {set k 1} {$k < 17} {incr k} {
     if {$k == 8 || $k == 9} continue
     set bit [lindex $full_bits [expr {$k < 9 ? $k - 1 : 16 - $k}]]
@@ -164,7 +166,7 @@ for {set k 1} {$k < 17} {incr k} {
     }
 }
 
-# centre columns: each unit on met4 to its bit's met3 track in the channel
+# centre columns to the channel tracks
 set track_top [dict create]
 foreach k {8 9} bits [list $centre_left $centre_right] {
     for {set r 0} {$r < 16} {incr r} {
@@ -197,7 +199,7 @@ foreach bit $track_bits {
     bus_via via2 $bit [expr {$x - 0.3}] [expr {$x + 0.3}]
 }
 
-# hold resistors, one per bit, between the array and the centre line
+# hold resistors
 set res_x [expr {[column_x 17] + $unit_w + 1.5 + 3.855}]
 set res_y 109.355
 box [format %.3fum [expr {$res_x - 3.645}]] [format %.3fum [expr {$res_y - 110.145}]] \
@@ -215,7 +217,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
 }
 rect m2 [expr {$res_x - 3.205}] [expr {$res_y + 107.5}] $centre_x [expr {$res_y + 109.5}]
 
-# switches, each inside its own substrate ring
+# switch row
 set right [expr {$centre_x - 0.6}]
 set outer 0
 foreach {bit nf} $switches {
@@ -240,7 +242,7 @@ foreach {bit nf} $switches {
     }
     rect m2 $x0 [expr {$cy + 0.42}] $x1 [expr {$cy + 7.08}]
 
-    # gate bars top and bottom, joined on met3 at the outer end
+    # poly contacts alternate ends at this length, so both gate bars are joined
     foreach side {-1 1} {
         rect m1 [expr {$x0 - 0.1}] [expr {$cy + $side * 7.66}] [expr {$x1 + 0.1}] [expr {$cy + $side * 8.02}]
         rect via1 $x0 [expr {$cy + $side * 7.71}] $x1 [expr {$cy + $side * 7.97}]
@@ -260,7 +262,7 @@ foreach {bit nf} $switches {
         rect via1 [expr {$ring - 0.13}] [expr {$cy - 6.8}] [expr {$ring + 0.13}] [expr {$cy - 0.7}]
     }
 
-    # drain risers on met4 to the bus
+    # drain risers
     set count [expr {max(1, int($nf * 0.48 / 8.0))}]
     lassign [bus_range $bit] bottom top
     for {set i 0} {$i < $count} {incr i} {
@@ -275,7 +277,7 @@ foreach {bit nf} $switches {
     set right [expr {$outer - 1.4}]
 }
 
-# source band, and the dummy ring to it past the outer end
+# source band and ring link
 set link [expr {$outer - 3.0}]
 rect m2 $link [expr {$row_y - 7.08}] $centre_x [expr {$row_y - 0.42}]
 rect m2 $link [expr {$row_y - 7.08}] [expr {$link + 1.5}] 5.5
@@ -294,7 +296,9 @@ for {set bit 0} {$bit < 8} {incr bit} {
     rect m3 [expr {$outer - 1.5}] $bottom $centre_x $top
 }
 
-# both halves, the n half mirrored about the centre line
+# both halves
+# magic refuses a second instance on the origin of the first, so the n half is
+# placed at its mirrored origin and flipped in place
 select top cell
 lassign [box values] half_left bottom half_right top
 load tune_array
