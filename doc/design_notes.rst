@@ -24,7 +24,26 @@ Tuning array
 No model for a 1920 um switch.
   The kit's nfet_01v8 bins stop at a width near 1000 um, so ngspice found no
   model for bits 6 and 7 drawn as one device. Fix: those bits are two and four
-  copies of a 960 um, 192-finger switch, multiplied with m and mult.
+  copies of a 960 um switch, multiplied with m and mult.
+
+Tuning array layout
+-------------------
+
+MIM too close to the exit tab of every whole column (Magic capm.11).
+  Each whole column leaves the array through a met3 tab in the gap under its
+  first unit, with a via2 down to the met2 strap that passes under the bottom
+  dummy row. The first tab came within 0.89 um of the dummy's capm, and once
+  moved to the contact side, within 1.11 um of the next column's first unit.
+  Magic requires 1.34 um from a capm to metal3 of another net. Fix: the tab
+  spans 11.0 to 11.62 um of the unit, which clears all three capm edges around
+  it. The kit's KLayout deck passed both versions, because it writes its capm
+  rules against met2 and via2.
+
+n half placed off the centre line.
+  Magic refuses a second instance of a cell at the origin of the first, and
+  flipping the moved copy about its selection box put the n half 694 um off.
+  Fix: the copy is placed at 2 x_c minus the sum of the half's left and right
+  edges and then flipped in place, which maps x to 2 x_c - x.
 
 Bias
 ----
@@ -123,3 +142,14 @@ On-switch gate to drain of 1.982 V at ff_cold.
   and 255 at ff_cold (selftest prints it as array_vdg_v). The device_voltage
   row is taken at code 0 only, where bit 7 is off. This is left for the corner
   work.
+
+Little margin on the extracted array ratio.
+  In the extracted array every unit's bottom plate carries about 8.5 fF to vss,
+  of which 5.9 fF lies in the switch's own source and drain stripes and straps
+  (an extraction of one 64-finger switch cell alone), and 10 fF to its top
+  plate. The output carries 0.25 pF to vss. An AC run of the extracted p half
+  with its outputs at vdd and vmid at vdd/2 gave a code 255 over code 0 ratio
+  of 8.6 at tt and 8.1 at ff_cold, against 12.8 for the schematic at tt. Halving
+  the height of the drain and source straps saves only 0.6 fF a unit and adds
+  series resistance, so more margin has to come from the switch width or the
+  unit size.

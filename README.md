@@ -38,6 +38,37 @@ The board fixture (benches/board.spice) holds the balanced 50 ohm source, the
 780 nH input chokes, the 15 nH tank halves with Q = 30 at 320 MHz, and the
 passive-mixer load on each output, whose 2 kohm loads return to 0.6 V.
 
+## Layout
+
+The tuning array is drawn by layout/tune_array.tcl, a Magic script that places
+the kit's generated devices and draws the straps (`make layout` writes
+build/gds/tune_array.gds). The n half is the mirror image of the p half about
+the centre line, so every strap has the same length in both halves. Each half
+is a 16 by 16 grid of 9.7 um unit MIMs inside a ring of dummy units whose
+plates are tied to vss. The columns are assigned about the centre of the grid:
+
+| Column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Bit | 7 | 6 | 7 | 5 | 7 | 6 | 7 | C | C | 7 | 6 | 7 | 5 | 7 | 6 | 7 |
+
+The two centre columns (C) hold bits 4 to 0, from the bottom row up
+4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4 in column 7 and the same order reversed in
+column 8, where bit 0's place takes a dummy shorted to the output. Bits 1 to
+7 therefore have their centroid at the centre of the half, and bit 0 lies half
+a unit off in each direction. The right-hand columns are mirrored, so the half
+is symmetric about a channel between its centre columns.
+
+Top plates reach a met5 strap over each column through via4 and join a met5
+bar above the array. In a whole column the bottom plates are joined on met3
+and leave on met2 under the dummy row. A unit of a centre column reaches its
+bit's met3 track in the channel on met4. Per-bit met3 buses under the array
+collect the columns, the switch drains (on met4) and the 215 um hold resistors,
+which stand between the two halves. Each bit's switch is one or more
+nfet_01v8 cells of 15 um fingers in their own substrate ring, in one row
+under each half, and the gate lines on met3 below the row serve both halves.
+The array measures 565 um by 280 um (tune_array.area_um2 = 158,047 um2 and
+tune_array.wiring_fF = 12,021 fF, from `signoff run signoff/tune_array.toml`).
+
 ## Results at typical
 
 Each figure below comes from one `signoff run signoff/beatank.toml` on the
@@ -98,8 +129,9 @@ margin on NF at ss_hot and code 255 (5.40 dB against 5.5 dB). The stretch NF
 row is missed there (against 4.6 dB). The project's own device_voltage row
 runs the self-test at code 0 with fast devices, 1.98 V and 105 C, and bounds
 the largest probed terminal pair (1.92 V, at the mixer switch, in the CI run
-at commit d26611b). The Python model, the self-test sequencer beyond its window counter, the sequencer's flow, the
-drawn array, the planted faults and the datasheet are not built yet, and
-stand in signoff/pending. In the self-test bench the code pins drive the
+at commit d26611b). The Python model, the self-test sequencer beyond its window counter, the
+sequencer's flow, the planted faults other than the layout one, the array_c
+bench of the drawn array and the datasheet are not built yet, and stand in
+signoff/pending. In the self-test bench the code pins drive the
 array directly, since the sequencer that will own the code in test mode is
 not built yet.
