@@ -149,7 +149,10 @@ Little margin on the extracted array ratio.
   (an extraction of one 64-finger switch cell alone), and 10 fF to its top
   plate. The output carries 0.25 pF to vss. An AC run of the extracted p half
   with its outputs at vdd and vmid at vdd/2 gave a code 255 over code 0 ratio
-  of 8.6 at tt and 8.1 at ff_cold, against 12.8 for the schematic at tt. Halving
-  the height of the drain and source straps saves only 0.6 fF a unit and adds
-  series resistance, so more margin has to come from the switch width or the
-  unit size.
+  of 8.6 at tt and 8.1 at ff_cold, against 12.8 for the schematic at tt. With
+  the drawn array given its layout key in signoff/beatank.toml, tank_ratio
+  (signoff sim) put the code 0 centre at 507.6 MHz at tt and 492.9 MHz at
+  ss_hot, below 512 MHz, and the tank ratio at 8.07 at tt and 7.56 at ff_cold,
+  so the key is not set there yet. Halving the height of the drain and source
+  straps saves only 0.6 fF a unit and adds series resistance, so the margin has
+  to come from the switch width or the unit size.
