@@ -217,6 +217,14 @@ for {set bit 0} {$bit < 8} {incr bit} {
 }
 rect m2 [expr {$res_x - 3.205}] [expr {$res_y + 107.5}] $centre_x [expr {$res_y + 109.5}]
 
+# resistor ring to the source band
+set ring [expr {$res_x + 3.645}]
+rect mcon [expr {$ring - 0.085}] [expr {$res_y - 100.0}] [expr {$ring + 0.085}] [expr {$res_y - 98.0}]
+rect m1 [expr {$ring - 0.165}] [expr {$res_y - 100.1}] [expr {$ring + 0.165}] [expr {$res_y - 97.9}]
+rect via1 [expr {$ring - 0.13}] [expr {$res_y - 100.0}] [expr {$ring + 0.13}] [expr {$res_y - 98.0}]
+rect m2 [expr {$ring - 0.2}] [expr {$res_y - 100.1}] $centre_x [expr {$res_y - 97.9}]
+rect m2 [expr {$centre_x - 0.5}] [expr {$row_y - 0.42}] $centre_x [expr {$res_y - 97.9}]
+
 # switch row
 set right [expr {$centre_x - 0.6}]
 set outer 0
