@@ -103,6 +103,22 @@ n half placed off the centre line.
   Fix: the copy is placed at 2 x_c minus the sum of the half's left and right
   edges and then flipped in place, which maps x to 2 x_c - x.
 
+Code 0 below 512 MHz and a tank ratio under 8 with the drawn array.
+  In the first extraction every unit's bottom plate carried about 8.5 fF to
+  vss, of which 5.9 fF lay in the switch's own source and drain stripes and
+  straps (an extraction of one 64-finger switch cell alone), against the 2 fF
+  that the schematic had estimated. The output carried 0.25 pF to vss. With
+  30 um unit switches, array_c gave 5.86 pF at code 0 and a ratio of 8.4 at
+  ff_cold, and tank_ratio and rx_ac on the whole circuit (signoff sim at the
+  four corners) put code 0 at 492.3 MHz at ss_hot and the tank ratio at 7.54
+  at ff_cold. Fix: the unit switch is 24 um (two 12 um fingers), which takes
+  the off capacitance at code 0 to 4.98 pF at tt. The same runs then gave
+  531.4 MHz at ss_hot and a ratio of 8.73 at ff_cold. The array's Q with every
+  switch on fell from 63 to 50 at 300 MHz at ss_hot (array_c), about 75 at
+  200 MHz, and NF at ss_hot and code 255 rose from 5.17 dB to 5.19 dB
+  (rx_noise). Halving the height of the drain and source straps would have
+  saved only 0.6 fF a unit and added series resistance.
+
 Bias
 ----
 
@@ -214,17 +230,3 @@ On-switch gate to drain of 1.982 V at ff_cold.
   and 255 at ff_cold (selftest prints it as array_vdg_v). The device_voltage
   row is taken at code 0 only, where bit 7 is off. This is left for the corner
   work.
-
-Little margin on the extracted array ratio.
-  In the extracted array every unit's bottom plate carries about 8.5 fF to vss,
-  of which 5.9 fF lies in the switch's own source and drain stripes and straps
-  (an extraction of one 64-finger switch cell alone), and 10 fF to its top
-  plate. The output carries 0.25 pF to vss. An AC run of the extracted p half
-  with its outputs at vdd and vmid at vdd/2 gave a code 255 over code 0 ratio
-  of 8.6 at tt and 8.1 at ff_cold, against 12.8 for the schematic at tt. With
-  the drawn array given its layout key in signoff/beatank.toml, tank_ratio
-  (signoff sim) put the code 0 centre at 507.6 MHz at tt and 492.9 MHz at
-  ss_hot, below 512 MHz, and the tank ratio at 8.07 at tt and 7.56 at ff_cold,
-  so the key is not set there yet. Halving the height of the drain and source
-  straps saves only 0.6 fF a unit and adds series resistance, so the margin has
-  to come from the switch width or the unit size.

@@ -25,6 +25,10 @@ set bus_width {7 3.0 6 3.0 5 2.0 4 1.6 3 1.2 2 1.2 1 1.2 0 1.2}
 set row_y -34.5
 set gate_top [expr {$row_y - 10.5}]
 
+# switch fingers, two a unit
+set finger 12.0
+set reach [expr {$finger / 2.0}]
+
 # switch cells outwards from the centre, bit and fingers
 set switches {0 2 1 4 2 8 3 16 4 32 5 64 6 64 6 64 7 64 7 64 7 64 7 64}
 
@@ -232,9 +236,9 @@ foreach {bit nf} $switches {
     set half [expr {$nf * 0.24}]
     set cx [expr {$right - $half - 0.78}]
     set cy $row_y
-    box [format %.3fum [expr {$cx - $half - 0.57}]] [format %.3fum [expr {$cy - 8.285}]] \
-        [format %.3fum [expr {$cx - $half - 0.57}]] [format %.3fum [expr {$cy - 8.285}]]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 switch_${bit}_[expr {int($cx)}] w 15 l 0.15 nf $nf guard 1
+    box [format %.3fum [expr {$cx - $half - 0.57}]] [format %.3fum [expr {$cy - $reach - 0.785}]] \
+        [format %.3fum [expr {$cx - $half - 0.57}]] [format %.3fum [expr {$cy - $reach - 0.785}]]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 switch_${bit}_[expr {int($cx)}] w $finger l 0.15 nf $nf guard 1
     select clear
     set x0 [expr {$cx - $half}]
     set x1 [expr {$cx + $half}]
@@ -243,31 +247,31 @@ foreach {bit nf} $switches {
     for {set s 0} {$s <= $nf} {incr s} {
         set x [expr {$x0 + 0.48 * $s}]
         if {$s % 2} {
-            rect via1 [expr {$x - 0.13}] [expr {$cy + 0.5}] [expr {$x + 0.13}] [expr {$cy + 7.0}]
+            rect via1 [expr {$x - 0.13}] [expr {$cy + 0.5}] [expr {$x + 0.13}] [expr {$cy + $reach - 0.5}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$cy - 7.0}] [expr {$x + 0.13}] [expr {$cy - 0.5}]
+            rect via1 [expr {$x - 0.13}] [expr {$cy - $reach + 0.5}] [expr {$x + 0.13}] [expr {$cy - 0.5}]
         }
     }
-    rect m2 $x0 [expr {$cy + 0.42}] $x1 [expr {$cy + 7.08}]
+    rect m2 $x0 [expr {$cy + 0.42}] $x1 [expr {$cy + $reach - 0.42}]
 
     # poly contacts alternate ends at this length, so both gate bars are joined
     foreach side {-1 1} {
-        rect m1 [expr {$x0 - 0.1}] [expr {$cy + $side * 7.66}] [expr {$x1 + 0.1}] [expr {$cy + $side * 8.02}]
-        rect via1 $x0 [expr {$cy + $side * 7.71}] $x1 [expr {$cy + $side * 7.97}]
-        rect m2 [expr {$x0 - 1.3}] [expr {$cy + $side * 7.63}] [expr {$x1 + 0.1}] [expr {$cy + $side * 8.05}]
-        rect m3 [expr {$x0 - 1.25}] [expr {$cy + $side * 7.65}] [expr {$x0 - 0.75}] [expr {$cy + $side * 8.03}]
-        rect via2 [expr {$x0 - 1.2}] [expr {$cy + $side * 7.70}] [expr {$x0 - 0.8}] [expr {$cy + $side * 7.98}]
+        rect m1 [expr {$x0 - 0.1}] [expr {$cy + $side * ($reach + 0.16)}] [expr {$x1 + 0.1}] [expr {$cy + $side * ($reach + 0.52)}]
+        rect via1 $x0 [expr {$cy + $side * ($reach + 0.21)}] $x1 [expr {$cy + $side * ($reach + 0.47)}]
+        rect m2 [expr {$x0 - 1.3}] [expr {$cy + $side * ($reach + 0.13)}] [expr {$x1 + 0.1}] [expr {$cy + $side * ($reach + 0.55)}]
+        rect m3 [expr {$x0 - 1.25}] [expr {$cy + $side * ($reach + 0.15)}] [expr {$x0 - 0.75}] [expr {$cy + $side * ($reach + 0.53)}]
+        rect via2 [expr {$x0 - 1.2}] [expr {$cy + $side * ($reach + 0.20)}] [expr {$x0 - 0.8}] [expr {$cy + $side * ($reach + 0.48)}]
     }
-    rect m3 [expr {$x0 - 1.25}] [expr {$cy - 7.8}] [expr {$x0 - 0.75}] [expr {$cy + 7.8}]
+    rect m3 [expr {$x0 - 1.25}] [expr {$cy - $reach - 0.3}] [expr {$x0 - 0.75}] [expr {$cy + $reach + 0.3}]
     lassign [gate_range $bit] bottom top
-    rect m2 [expr {$x0 - 1.2}] $bottom [expr {$x0 - 0.8}] [expr {$cy - 7.7}]
+    rect m2 [expr {$x0 - 1.2}] $bottom [expr {$x0 - 0.8}] [expr {$cy - $reach - 0.2}]
     rect via2 [expr {$x0 - 1.2}] [expr {$bottom + 0.3}] [expr {$x0 - 0.8}] [expr {$top - 0.3}]
 
     # ring taps to the source band
     foreach ring [list [expr {$x0 - 0.57}] [expr {$x1 + 0.57}]] {
-        rect mcon [expr {$ring - 0.085}] [expr {$cy - 6.8}] [expr {$ring + 0.085}] [expr {$cy - 0.7}]
-        rect m1 [expr {$ring - 0.16}] [expr {$cy - 6.9}] [expr {$ring + 0.16}] [expr {$cy - 0.6}]
-        rect via1 [expr {$ring - 0.13}] [expr {$cy - 6.8}] [expr {$ring + 0.13}] [expr {$cy - 0.7}]
+        rect mcon [expr {$ring - 0.085}] [expr {$cy - $reach + 0.7}] [expr {$ring + 0.085}] [expr {$cy - 0.7}]
+        rect m1 [expr {$ring - 0.16}] [expr {$cy - $reach + 0.6}] [expr {$ring + 0.16}] [expr {$cy - 0.6}]
+        rect via1 [expr {$ring - 0.13}] [expr {$cy - $reach + 0.7}] [expr {$ring + 0.13}] [expr {$cy - 0.7}]
     }
 
     # drain risers
@@ -287,8 +291,8 @@ foreach {bit nf} $switches {
 
 # source band and ring link
 set link [expr {$outer - 3.0}]
-rect m2 $link [expr {$row_y - 7.08}] $centre_x [expr {$row_y - 0.42}]
-rect m2 $link [expr {$row_y - 7.08}] [expr {$link + 1.5}] 5.5
+rect m2 $link [expr {$row_y - $reach + 0.42}] $centre_x [expr {$row_y - 0.42}]
+rect m2 $link [expr {$row_y - $reach + 0.42}] [expr {$link + 1.5}] 5.5
 rect m2 $link 4.0 -0.5 5.5
 rect m3 -1.5 3.5 0 6.5
 rect via2 -1.3 4.3 -0.6 5.2

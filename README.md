@@ -26,7 +26,7 @@ TEST pin.
 |---|---|---|
 | lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), 2.8 mA a side, cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on both gate biases |
 | bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd whenever the bias runs), itail and bias_ok |
-| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 30 um, each switch node held at vmid through 200 kohm |
+| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm |
 | tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
 | osc_pair | cells/osc_pair.spice | Cross-coupled pair of 60 um coupled through MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 |
 | limiter | cells/limiter.spice | MIM-coupled from both outputs, two resistor-loaded gain stages, two inverters, powered only in test mode |
@@ -64,7 +64,7 @@ and leave on met2 under the dummy row. A unit of a centre column reaches its
 bit's met3 track in the channel on met4. Per-bit met3 buses under the array
 collect the columns, the switch drains (on met4) and the 215 um hold resistors,
 which stand between the two halves. Each bit's switch is one or more
-nfet_01v8 cells of 15 um fingers in their own substrate ring, in one row
+nfet_01v8 cells of 12 um fingers in their own substrate ring, in one row
 under each half, and the gate lines on met3 below the row serve both halves.
 The array measures 565 um by 280 um (tune_array.area_um2 = 158,047 um2 and
 tune_array.wiring_fF = 12,021 fF, from `signoff run signoff/tune_array.toml`).
