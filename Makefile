@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main plots test pytest layout signoff crossings clean
+.PHONY: all main plots test pytest layout layout-png extracted signoff crossings clean
 
 all: main
 
@@ -28,7 +28,18 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tune_array.tcl < /dev/null
 	test -s build/gds/tune_array.gds
 
-signoff: rtl layout
+# layout picture in doc/, generated from the built GDS
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/gds/tune_array.gds doc/tune_array_layout.png
+
+# Magic's extraction with its parallel fingers and units merged, which the
+# whole-circuit benches simulate
+extracted: layout
+	signoff extract signoff/tune_array.toml tune_array
+	$(PYTHON) layout/merge_parallel.py build/extracted/tune_array.spice build/extracted/tune_array_merged.spice
+
+signoff: rtl extracted
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -37,7 +48,7 @@ signoff: rtl layout
 # shortest bench of each block at the crossed corners, outside CI
 CROSSINGS := ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
 JOBS ?= 4
-crossings: rtl
+crossings: rtl extracted
 	signoff sim benches/crossings.toml rx_ac rx_noise selftest bias_start limiter_prescaler \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 

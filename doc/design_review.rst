@@ -150,7 +150,8 @@ A review of the first cut ran the landed circuit and added these cases.
      - vbcas is at vdd in receive mode as in test mode, which puts the common-gate drains one
        cascode vgs below the supply. p1db prints the largest probed terminal pair at every step and
        safe_dbm, and the project row safe_input holds safe_dbm at -18 dBm or more at code 128.
-     - p1db at codes 0, 128 and 255 at every corner; safe_input row
+     - p1db at every corner, gated at code 128 by the safe_input row and printed at codes 0 and
+       255 by the stretch row safe_input_edges
      - exists; code 0 stays below -18 dBm, set by the oscillator pair
    * - R14
      - The input devices have 1/(gm+gmb) of 18 ohm at tt, against the 25 ohm of the
@@ -163,6 +164,14 @@ A review of the first cut ran the landed circuit and added these cases.
      - NF at ss_hot and code 255 was 5.40 dB against 5.5 dB.
      - margin
      - Input devices of 384 fingers at half the current, trimmed for S11 at ff_cold, which gives
-       5.15 dB there.
-     - rx_noise at ss_hot; rerun on the extracted array once it exists
+       5.15 dB there on the schematic array and 5.19 dB on the extracted one.
+     - rx_noise at ss_hot on the extracted array
+     - exists
+   * - R16
+     - The imbalance row sees only MOS mismatch, because the kit's MIM model has one global
+       spread parameter and no per-device mismatch.
+     - the figure reads too well
+     - The README says so beside the row. The drawn array's own asymmetry enters through the
+       extraction, which every bench simulates.
+     - imbalance with 30 fixed-seed samples on the extracted array
      - exists
