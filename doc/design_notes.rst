@@ -119,6 +119,17 @@ Code 0 below 512 MHz and a tank ratio under 8 with the drawn array.
   (rx_noise). Halving the height of the drain and source straps would have
   saved only 0.6 fF a unit and added series resistance.
 
+Test-mode swing of 0.66 V at code 0 with the drawn array.
+  The extracted array has less off capacitance at code 0 than the first cut,
+  so the tank's parallel resistance there rose, and the self-test at code 0,
+  ff_cold and 105 C swung 0.66 V a side. The board's mixer switch then saw
+  1.970 V from gate to source against the device_voltage row's 1.98 V
+  (signoff run at commit 8ea00a5). Fix: the oscillator's base tail step is
+  0.8 mA instead of 0.9 mA and the code6 step 0.5 mA instead of 0.4 mA, which
+  leaves codes 64 to 127 and 192 to 255 as they were. selftest at the four
+  corners then gave 0.58 V and 1.914 V there, and at least 0.255 V a side at
+  every code and corner.
+
 Bias
 ----
 
@@ -201,6 +212,16 @@ Supply ramp that did not start from zero.
   point that starts a transient. Fix: rx_tran sets the pwl's first level by a
   parameter, at full supply for the sweep that finds the centre and at zero for
   the transient.
+
+Self-test runs of over 14 minutes on the extracted array.
+  Magic writes every switch finger and MIM unit of the array as its own
+  instance, 1,684 in all, and a selftest run at tt had not finished after
+  14 minutes of CPU time against about 3 minutes on the schematic. Fix: the
+  whole-circuit benches simulate build/extracted/tune_array_merged.spice, which
+  layout/merge_parallel.py makes from Magic's netlist by joining devices of
+  one model, size and terminals into one instance with m, and keeps every
+  parasitic capacitor. The same run then took 3.3 minutes. The array's own
+  configuration still simulates Magic's netlist as written.
 
 p1db found no compression up to -9 dBm.
   The input stage stays linear until the tank swing itself limits it. Fix: the

@@ -67,7 +67,7 @@ which stand between the two halves. Each bit's switch is one or more
 nfet_01v8 cells of 12 um fingers in their own substrate ring, in one row
 under each half, and the gate lines on met3 below the row serve both halves.
 The array measures 565 um by 280 um (tune_array.area_um2 = 158,047 um2 and
-tune_array.wiring_fF = 12,021 fF, from `signoff run signoff/tune_array.toml`).
+tune_array.wiring_fF = 11,335 fF, from `signoff run signoff/tune_array.toml` at commit 54d8a93).
 
 ## Results at typical
 
@@ -163,8 +163,12 @@ stands in signoff/pending.
 
 ## Use
 
-    make main     # receive benches at typical and the curves in doc/
-    make test     # pytest, the counter's testbench, then signoff run on every configuration
+    make main        # receive benches at typical and the curves in doc/
+    make layout      # build/gds/tune_array.gds from layout/tune_array.tcl
+    make extracted   # Magic's extraction of the array and its merged copy for the benches
+    make layout-png  # doc/tune_array_layout.png from the built GDS
+    make test        # pytest, the counter's testbench, then signoff run on every configuration
+    make crossings   # the shortest bench of each block at the corner crossings, outside CI
 
 `bash .ci/run` installs the Python packages, runs `make test`, prints
 signoff/pending and its own wall time. On an 8-core machine its run at commit
