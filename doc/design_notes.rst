@@ -120,10 +120,9 @@ Code 0 below 512 MHz and a tank ratio under 8 with the drawn array.
   saved only 0.6 fF a unit and added series resistance.
 
 Test-mode swing of 0.66 V at code 0 with the drawn array.
-  The tail steps had been set on the schematic array. With the extracted
-  array the code 0 centre at ff_cold moved from 616 MHz to 562 MHz, and the
-  self-test at code 0, ff_cold and 105 C swung 0.66 V a side, above the
-  0.65 V that the architecture allows. The board's mixer switch then saw
+  The tail steps had been set on the schematic array of the first cut. With
+  the extracted array the self-test at code 0, ff_cold and 105 C swung 0.66 V
+  a side, above the 0.65 V that the architecture allows. The board's mixer switch then saw
   1.970 V from gate to source against the device_voltage row's 1.98 V
   (signoff run at commit 8ea00a5). Fix: the oscillator's base tail step is
   0.8 mA instead of 0.9 mA and the code6 step 0.5 mA instead of 0.4 mA, which
