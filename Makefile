@@ -9,7 +9,7 @@ all: main
 -include rtl.mk
 
 # receive benches at typical and the datasheet curves
-main: rtl
+main: rtl extracted
 	signoff sim signoff/beatank.toml rx_ac --corner tt
 	signoff sim signoff/beatank.toml rx_noise --corner tt
 	$(PYTHON) -m beatank.plots --runs build/signoff --corner tt --out doc

@@ -249,5 +249,7 @@ On-switch gate to drain of 1.982 V at ff_cold.
   With a bit's switch on, its gate is at vdd and its drain rings a few
   millivolts below vss in test mode, so the pair reaches 1.982 V at codes 128
   and 255 at ff_cold (selftest prints it as array_vdg_v). The device_voltage
-  row is taken at code 0 only, where bit 7 is off. This is left for the corner
-  work.
+  row is taken at code 0 only, where bit 7 is off. On the extracted array the
+  sign-off run at commit b5a99c7 gave 1.982 V at ff_cold and the crossing run
+  1.981 V at ff_cold_rc_high. The excess over 1.98 V is the ringing of an on
+  switch's drain below vss, with the gate at the highest supply.
