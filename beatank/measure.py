@@ -182,14 +182,25 @@ def available_power_dbm(emf_amplitude, source_ohms=REFERENCE_OHMS):
     return 10 * math.log10(watts / 1e-3)
 
 
-def compression_point(powers_dbm, gains_db, drop_db=1.0):
-    """Power at which the gain has fallen drop_db below the first step's gain."""
+def _power_steps(powers_dbm, values, what):
     powers_dbm = np.asarray(powers_dbm, dtype=float)
-    gains_db = np.asarray(gains_db, dtype=float)
-    if len(powers_dbm) < 2 or len(powers_dbm) != len(gains_db):
-        raise MeasureError("at least two steps, each with a power and a gain, are needed")
+    values = np.asarray(values, dtype=float)
+    if len(powers_dbm) < 2 or len(powers_dbm) != len(values):
+        raise MeasureError(f"at least two steps, each with a power and a {what}, are needed")
     if np.any(np.diff(powers_dbm) <= 0):
         raise MeasureError("the step powers must increase")
+    return powers_dbm, values
+
+
+def _power_between(powers_dbm, values, index, target):
+    """Power at which values reach target, linear between steps index - 1 and index."""
+    fraction = (target - values[index - 1]) / (values[index] - values[index - 1])
+    return float(powers_dbm[index - 1] + fraction * (powers_dbm[index] - powers_dbm[index - 1]))
+
+
+def compression_point(powers_dbm, gains_db, drop_db=1.0):
+    """Power at which the gain has fallen drop_db below the first step's gain."""
+    powers_dbm, gains_db = _power_steps(powers_dbm, gains_db, "gain")
 
     compression = gains_db - gains_db[0]
     below = np.nonzero(compression <= -drop_db)[0]
@@ -198,9 +209,7 @@ def compression_point(powers_dbm, gains_db, drop_db=1.0):
             f"the gain never falls {drop_db:g} dB (at most {-compression.min():.3f} dB at "
             f"{powers_dbm[np.argmin(compression)]:.6g} dBm), so the steps must reach higher powers"
         )
-    index = int(below[0])
-    fraction = (-drop_db - compression[index - 1]) / (compression[index] - compression[index - 1])
-    return float(powers_dbm[index - 1] + fraction * (powers_dbm[index] - powers_dbm[index - 1]))
+    return _power_between(powers_dbm, compression, int(below[0]), -drop_db)
 
 
 def peak_in(time, values, start, stop):
@@ -221,12 +230,7 @@ def crossing_power(powers_dbm, levels, limit):
     False, so the true crossing lies above it. A limit reached at the first
     step is an error, because the crossing then lies below the data.
     """
-    powers_dbm = np.asarray(powers_dbm, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    if len(powers_dbm) < 2 or len(powers_dbm) != len(levels):
-        raise MeasureError("at least two steps, each with a power and a level, are needed")
-    if np.any(np.diff(powers_dbm) <= 0):
-        raise MeasureError("the step powers must increase")
+    powers_dbm, levels = _power_steps(powers_dbm, levels, "level")
 
     over = np.nonzero(levels >= limit)[0]
     if over.size == 0:
@@ -237,8 +241,7 @@ def crossing_power(powers_dbm, levels, limit):
             f"{levels[0]:.4g} V at the first step ({powers_dbm[0]:.6g} dBm) already reaches "
             f"{limit:g} V, so the steps must start lower"
         )
-    fraction = (limit - levels[index - 1]) / (levels[index] - levels[index - 1])
-    return float(powers_dbm[index - 1] + fraction * (powers_dbm[index] - powers_dbm[index - 1])), True
+    return _power_between(powers_dbm, levels, index, limit), True
 
 
 def impulse_peak(time, out, pin, start, stop, band, step=5e-12, resolution=100e3):
