@@ -141,7 +141,10 @@ same devices biased for about 24 ohm at tt give 5.97 dB at code 255 on the
 schematic array, above the 5.5 dB limit. The cost is return loss at the fast
 cold corner, where the input resistance is lowest: S11 is -12.3 dB at ff_cold
 against -18.3 dB for the 24 ohm bias. The 24 ohm bias would also take 1.8 mA
-less.
+less. The 1/(gm+gmb) values and the figures for the 24 ohm bias come from
+scratch ngspice runs on the schematic array, made while the input devices of
+commit 4002e32 were chosen and not kept in the project. The S11 of -12.3 dB
+is from the sign-off run below.
 
 rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
 centre. It is taken from the pin voltage and the source's current, so it
