@@ -9,9 +9,11 @@ Beatank bias start-up: supply ramp, en and test edges
 * supply and mode pins
 vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
-ven en_src 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd} 13u {vdd} 13.001u 0)
+* each segment runs 12 us, longer than the 10 us limit, so a bias that never
+* starts reads as a segment length and fails the row
+ven en_src 0 pwl(0 0 1u {vdd} 13u {vdd} 13.001u 0 14u 0 14.001u {vdd} 26u {vdd} 26.001u 0)
 ren en_src en 1k
-vtest test_src 0 pwl(0 0 14u 0 14.001u {vdd})
+vtest test_src 0 pwl(0 0 27u 0 27.001u {vdd})
 rtest test_src test 1k
 
 xbias en test itail vbcg vbcas rx_on osc_on bias_ok vdd 0 bias
@@ -31,21 +33,21 @@ crx rx_on 0 10f
 .control
 set num_threads=1
 save v(vdd) v(vbcg) v(vbcas) v(bias_ok) i(vtail) i(vsup)
-tran 10n 20u 0 10n
+tran 10n 39u 0 10n
 
 * settled values, taken just before the next edge
-meas tran vdd_f find v(vdd) at=5.9u
-meas tran vbcg_rx1 find v(vbcg) at=5.9u
-meas tran vbcg_rx2 find v(vbcg) at=12.9u
-meas tran vbcas_rx find v(vbcas) at=5.9u
-meas tran vbcas_test find v(vbcas) at=19.9u
-meas tran itail_test find i(vtail) at=19.9u
-meas tran itail_rx avg i(vtail) from=5u to=5.9u
-meas tran idd_rx avg i(vsup) from=5u to=5.9u
-meas tran idd_off avg i(vsup) from=13.5u to=13.9u
-meas tran ok1 find v(bias_ok) at=5.9u
-meas tran ok2 find v(bias_ok) at=12.9u
-meas tran ok3 find v(bias_ok) at=19.9u
+meas tran vdd_f find v(vdd) at=12.9u
+meas tran vbcg_rx1 find v(vbcg) at=12.9u
+meas tran vbcg_rx2 find v(vbcg) at=25.9u
+meas tran vbcas_rx find v(vbcas) at=12.9u
+meas tran vbcas_test find v(vbcas) at=38.9u
+meas tran itail_test find i(vtail) at=38.9u
+meas tran itail_rx avg i(vtail) from=12u to=12.9u
+meas tran idd_rx avg i(vsup) from=12u to=12.9u
+meas tran idd_off avg i(vsup) from=26.5u to=26.9u
+meas tran ok1 find v(bias_ok) at=12.9u
+meas tran ok2 find v(bias_ok) at=25.9u
+meas tran ok3 find v(bias_ok) at=38.9u
 let half = 0.5*vdd_f
 let err1 = abs(v(vbcg)/vbcg_rx1 - 1)
 let err2 = abs(v(vbcg)/vbcg_rx2 - 1)
@@ -58,30 +60,33 @@ let tset3 = -1
 let tok1 = -1
 let tok2 = -1
 let tok3 = -1
-meas tran tset1 when err1=0.05 cross=last from=0 to=5.9u
-meas tran tset2 when err2=0.05 cross=last from=7u to=12.9u
-meas tran tset3 when err3=0.05 cross=last from=14u to=19.9u
-meas tran tok1 when v(bias_ok)=$&half rise=last from=0 to=5.9u
-meas tran tok2 when v(bias_ok)=$&half rise=last from=7u to=12.9u
-meas tran tok3 when v(bias_ok)=$&half rise=last from=14u to=19.9u
+meas tran tset1 when err1=0.05 cross=last from=0 to=12.9u
+meas tran tset2 when err2=0.05 cross=last from=14u to=25.9u
+meas tran tset3 when err3=0.05 cross=last from=27u to=38.9u
+meas tran tok1 when v(bias_ok)=$&half rise=last from=0 to=12.9u
+meas tran tok2 when v(bias_ok)=$&half rise=last from=14u to=25.9u
+meas tran tok3 when v(bias_ok)=$&half rise=last from=27u to=38.9u
 
-let bad = 0
-if tset1 < 0 | tset2 < 0 | tset3 < 0 | tok1 < 0 | tok2 < 0 | tok3 < 0
-  echo "error: a start-up measure failed"
-  let bad = 1
-end
-if ok1 < 0.9*vdd_f | ok2 < 0.9*vdd_f | ok3 < 0.9*vdd_f
-  echo "error: bias_ok is not high before the next edge"
-  let bad = 1
-end
-if bad > 0
-  quit 1
-end
-
-* start times from the ramp start and from each rising edge
+* a segment that never settles, or ends with bias_ok low, counts as its whole
+* length, which is over the limit
+let whole1 = 12.9
+let whole2 = 11.899
+let whole3 = 11.899
 let start_ramp = 1e6*max(vecmax(tset1), vecmax(tok1))
-let start_en = 1e6*(max(vecmax(tset2), vecmax(tok2)) - 7.001e-6)
-let start_test = 1e6*(max(vecmax(tset3), vecmax(tok3)) - 14.001e-6)
+let start_en = 1e6*(max(vecmax(tset2), vecmax(tok2)) - 14.001e-6)
+let start_test = 1e6*(max(vecmax(tset3), vecmax(tok3)) - 27.001e-6)
+if tset1 < 0 | tok1 < 0 | ok1 < 0.9*vdd_f
+  echo "no start after the supply ramp, counted as the whole segment"
+  let start_ramp = whole1
+end
+if tset2 < 0 | tok2 < 0 | ok2 < 0.9*vdd_f
+  echo "no start after the en edge, counted as the whole segment"
+  let start_en = whole2
+end
+if tset3 < 0 | tok3 < 0 | ok3 < 0.9*vdd_f
+  echo "no start after the test edge, counted as the whole segment"
+  let start_test = whole3
+end
 let start_all = max(max(start_ramp, start_en), start_test)
 let itail_ua = 1e6*itail_test
 let itail_rx_ua = 1e6*itail_rx
