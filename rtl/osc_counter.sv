@@ -63,6 +63,7 @@ module osc_counter #(
                     if (start) begin
                         state <= SETTLING;
                         timer <= TIMER_WIDTH'(SETTLE - 1);
+                        clear <= 1'b1;
                     end
                 end
 
@@ -108,7 +109,12 @@ module osc_counter #(
                     end
                 end
 
+                // start is a level: dropping it after done rearms the counter
                 FINISHED: begin
+                    if (!start) begin
+                        state <= IDLE;
+                        done  <= 1'b0;
+                    end
                 end
 
                 default: begin
