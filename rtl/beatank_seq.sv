@@ -127,6 +127,9 @@ module beatank_seq #(
     logic                   code_owned;
     logic                   failed;
     logic [FRAME_BITS-1:0]  frame;
+    logic                   count_read;
+
+    assign count_read = state == MEASURING && count_done;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -161,7 +164,7 @@ module beatank_seq #(
                 end
 
                 MEASURING: begin
-                    if (count_done) begin
+                    if (count_read) begin
                         measure        <= 1'b0;
                         first          <= 1'b0;
                         previous_count <= count;

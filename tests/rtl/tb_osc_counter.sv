@@ -181,6 +181,28 @@ module tb_osc_counter;
         join
         check(finished && count > 0 && count < 64, "osc_clk stopping in the window");
 
+        // rearmed by start falling and rising, without a reset
+        do_reset();
+        set_osc(40.0);
+        measure(finished);
+        check(finished && count >= 63 && count <= 65, "first run reads 64 +/- 1");
+        @(negedge ref_clk);
+        start = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check(done == 0, "done falls with start");
+        set_osc(37.5);
+        measure(finished);
+        check(finished && count >= 59 && count <= 61, "rearmed run reads 60 +/- 1");
+
+        // a rearmed run with osc_clk stopped reads 0, not the last count
+        @(negedge ref_clk);
+        start = 1'b0;
+        set_osc(0.0);
+        repeat (2) @(posedge ref_clk);
+        measure(finished);
+        check(finished && count == 0, "rearmed run with osc_clk stopped reads 0");
+
         // saturation, 1 GHz over 1000 cycles is 100000 edges
         do_reset();
         set_osc(1000.0);
