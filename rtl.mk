@@ -6,7 +6,7 @@ SEQ_BENCH_SOURCES := tests/rtl/beatank_osc_model.sv tests/rtl/seq_harness.sv \
 IVERILOG ?= iverilog
 VVP ?= vvp
 
-.PHONY: rtl rtl-test seq-bench seq-reset
+.PHONY: rtl rtl-test seq-bench seq-reset seq-synth
 
 rtl: build/selftest_counter.vvp build/selftest_seq.vvp
 
@@ -40,3 +40,11 @@ seq-bench: $(SEQ_SOURCES) $(SEQ_BENCH_SOURCES)
 seq-reset: $(SEQ_SOURCES) $(SEQ_BENCH_SOURCES)
 	benches/rtl_sim.sh tb_beatank_seq_reset unknowns build/seq_reset
 	grep -qx 'unknowns = 0' build/seq_reset/tb_beatank_seq_reset.log
+
+# generic synthesis, failing on any latch
+YOSYS ?= yosys
+seq-synth: rtl/osc_counter.sv rtl/beatank_seq.sv
+	@mkdir -p build
+	$(YOSYS) -q -l build/seq_synth.log -p "read_slang rtl/osc_counter.sv rtl/beatank_seq.sv --top beatank_seq; \
+		synth -top beatank_seq; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_* t:\$$_DLATCHSR_*; tee -o build/seq_synth_stat.txt stat"
+	grep -E '^ +[0-9]+ +cells$$' build/seq_synth_stat.txt

@@ -198,6 +198,31 @@ The bias stopped between receive and test mode.
   core off and dropped bias_ok. Fix: in the self-test bench test rises before
   en falls. The decode keeps the oscillator off while en is high.
 
+Sequencer
+---------
+
+The wrapper's output vector read one bit off in ngspice.
+  The first selftest_seq declared dout one bit wider than its 27 fields, so a
+  constant 0 took the MSB and every bridge node read its neighbour (start code
+  128 came back as 64). d_cosim does not compare the vector width with the
+  number of nodes. Fix: dout is exactly 27 bits wide, and
+  tests/cases/cosim_seq.sp reads the start code and the first count back
+  through the bridges.
+
+A sequencer without the COUNT_MIN_ANY check still failed every bench case.
+  With the oscillator dead from code 252, the second dead code already fails
+  the decrease check, so the count floor was never the only check that could
+  catch a dead part. Fix: seq_bench also kills the oscillator at code 255
+  alone, where a count of 0 meets every other check.
+
+seq_bench took 40 s.
+  The oscillator model worked out the tuning law and an absolute edge time on
+  every half period, and the idle copy of the model kept ticking. Fix: the
+  half period is worked out only when the code or the run state changes, the
+  model runs in femtosecond steps so that a plain delay loop stays within a
+  small fraction of a count, and a stopped model waits for its start. The
+  bench then took 15 s.
+
 Benches
 -------
 

@@ -12,7 +12,7 @@ module selftest_seq #(
     parameter int COUNT_BOTTOM_MAX = 2520
 ) (
     input  logic [12:0] din,
-    output logic [27:0] dout
+    output logic [26:0] dout
 );
 
     logic        ref_clk;

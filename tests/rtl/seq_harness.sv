@@ -54,7 +54,7 @@ module seq_harness #(
     bit parameters_known = 1'b0;
 
     if (WRAPPED) begin : dut
-        logic [27:0] dout;
+        logic [26:0] dout;
 
         selftest_seq #(
             .STARTUP         (STARTUP),

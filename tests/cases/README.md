@@ -9,6 +9,7 @@ The `.dat` files here are tables in the format of ngspice `wrdata` (with `wr_sin
 | rx_tran.dat | make_cases.py | Input and output tones and a supply power that steps up before the window |
 | p1db_tanh.dat | make_cases.py | A tone stepped through eight powers into a tanh compression, with device-voltage groups that rise with the output |
 | pin_network.dat | make_cases.py | The tank of rlc_tank.dat behind a balanced 50 ohm source, a 1 nF coupling capacitor and an 18 ohm input with pad capacitance and a choke on each side |
+| cosim_seq.sp | by hand | The sequencer's d_cosim wrapper between bridges, from start code 128 with a 40 MHz osc_clk |
 | parallel.spice | by hand | A two-bit array as Magic extracts it, fingers written both ways round, for the parallel merge |
 | truncated.dat | make_cases.py | two_tone.dat with its last row cut short |
 | empty.dat | make_cases.py | An empty file |
