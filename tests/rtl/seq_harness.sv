@@ -293,7 +293,7 @@ module seq_harness #(
     // PASS must rise exactly one last slot after the last frame starts
     task automatic check_pass(input bit expected);
         if (pass !== expected) begin
-            fail($sformatf("pass = %b, expected %b", pass, expected));
+            fail($sformatf("pass is %b, expected %b", pass, expected));
         end else if (expected && frame_total > 0
                      && pass_cycle - frame_start[frame_total - 1] != last_slot()) begin
             fail($sformatf("pass rose %0d cycles after the last frame began, expected %0d",
@@ -311,7 +311,7 @@ module seq_harness #(
         if (first_valid !== 1'b1) begin
             fail("first_valid low after the sweep");
         end else if (frame_total > 0 && first_count !== 16'(frame_count[0])) begin
-            fail($sformatf("first_count = %0d, first frame %0d", first_count, frame_count[0]));
+            fail($sformatf("first_count holds %0d, the first frame %0d", first_count, frame_count[0]));
         end
     endtask
 

@@ -27,7 +27,7 @@ module tb_beatank_seq;
 
     // mid-sweep exit from test mode, by TEST falling or EN rising
     task automatic leave_test_mode(input bit by_enable);
-        int settle_cycles;
+        int slot_cycles;
         production.start_sweep(240);
         wait (production.frame_total >= 3 && production.bit_index > 5);
         #3;
@@ -38,18 +38,18 @@ module tb_beatank_seq;
         end
         #1;
         if (production.code !== production.code_pin || production.pass !== 1'b0 || production.sdo !== 1'b0) begin
-            production.fail($sformatf("1 ns after the exit code = %0d (pin %0d), pass = %b, sdo = %b",
+            production.fail($sformatf("1 ns after the exit code is %0d (pin %0d), pass %b, sdo %b",
                                       production.code, production.code_pin, production.pass, production.sdo));
         end
 
-        settle_cycles = production.settle + production.window;
-        repeat (settle_cycles) @(negedge ref_clk);
+        slot_cycles = production.settle + production.window;
+        repeat (slot_cycles) @(negedge ref_clk);
         production.code_pin = 8'd17;
         #1;
         if (production.code !== 8'd17) begin
-            production.fail($sformatf("code = %0d does not follow code_pin = 17", production.code));
+            production.fail($sformatf("code %0d does not follow code_pin at 17", production.code));
         end
-        repeat (settle_cycles) @(negedge ref_clk);
+        repeat (slot_cycles) @(negedge ref_clk);
 
         production.check_monitors();
         if (production.frame_total != 3) begin
