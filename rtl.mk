@@ -1,4 +1,3 @@
-RTL_SOURCES := rtl/osc_counter.sv rtl/selftest_counter.sv
 RTL_TESTBENCH := tests/rtl/tb_osc_counter.sv
 SEQ_SOURCES := rtl/osc_counter.sv rtl/beatank_seq.sv rtl/selftest_seq.sv
 SEQ_BENCH_SOURCES := tests/rtl/beatank_osc_model.sv tests/rtl/seq_harness.sv \
@@ -8,13 +7,7 @@ VVP ?= vvp
 
 .PHONY: rtl rtl-test seq-bench seq-reset seq-synth
 
-rtl: build/selftest_counter.vvp build/selftest_seq.vvp
-
-build/selftest_counter.vvp: $(RTL_SOURCES)
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -s selftest_counter \
-		-P selftest_counter.WINDOW=16 -P selftest_counter.SETTLE=4 \
-		-o $@ $(RTL_SOURCES)
+rtl: build/selftest_seq.vvp
 
 # short parameters of the transistor benches, SETTLE + WINDOW = 25
 build/selftest_seq.vvp: $(SEQ_SOURCES)

@@ -275,3 +275,26 @@ def impulse_peak(time, out, pin, start, stop, band, step=5e-12, resolution=100e3
         raise MeasureError("the input record has no energy in part of the band")
     gain = db20(spectra[0][keep] / spectra[1][keep])
     return peak(frequency[keep], gain)
+
+
+def oscillation_frequency(time, values, start, stop, min_periods=20):
+    """Frequency from the rising zero crossings of a record over a window.
+
+    Each crossing is placed by linear interpolation between the samples
+    around it, and the frequency is the number of whole periods between the
+    first and the last crossing over their distance in time.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start, stop = _inside(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    v = values[inside]
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size < min_periods + 1:
+        raise MeasureError(
+            f"{rising.size} rising crossings between {start:.6g} and {stop:.6g} s, "
+            f"fewer than the {min_periods + 1} needed"
+        )
+    crossings = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))

@@ -8,23 +8,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_counter_in_ngspice_counts_a_known_clock():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    vvp = ROOT / "build" / "selftest_counter.vvp"
-    if not vvp.exists():
-        pytest.fail(f"{vvp} is missing; run make rtl first")
-    result = subprocess.run(
-        ["ngspice", "-b", "tests/cases/cosim_counter.sp"],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = dict(re.findall(r"^(count|done) = (\S+)$", result.stdout, re.MULTILINE))
-    assert found.get("done") == "1"
-    # 40 MHz over 16 cycles of 10 MHz
-    assert float(found["count"]) == pytest.approx(64, abs=1)
-
-
 def test_sequencer_in_ngspice_holds_its_first_count():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")

@@ -78,3 +78,36 @@ def test_selftest_truncated_file_fails(tmp_path):
         handle.write(" 4.000000000000e-08  1.2")
     with pytest.raises(DataError):
         selftest.figures(path, 100, 1.6e-6, 380e-9)
+
+
+def sine_record(frequency, start, stop, step=37e-12, phase=0.3):
+    time = np.arange(start, stop, step)
+    time = time + 0.4 * step * np.sin(np.arange(len(time)))
+    return time, 0.4 * np.sin(2 * np.pi * frequency * (time - start) + phase)
+
+
+def test_oscillation_frequency_of_a_sine():
+    time, values = sine_record(183.3e6, 0, 1.2e-6)
+    found = measure.oscillation_frequency(time, values, 0.2e-6, 1.1e-6)
+    assert found == pytest.approx(183.3e6, rel=1e-5)
+
+
+def test_oscillation_frequency_needs_enough_periods():
+    time, values = sine_record(10e6, 0, 1.2e-6)
+    with pytest.raises(MeasureError):
+        measure.oscillation_frequency(time, values, 0.2e-6, 1.1e-6)
+
+
+def test_selftest_offset_keeps_its_sign(tmp_path):
+    time, out, pin = tank_impulse()
+    for shift in (0.01, -0.01):
+        osc_time, osc = sine_record(F0 * (1 + shift), 400e-9, 1.4e-6)
+        path = tmp_path / f"selftest_{shift}.txt"
+        with open(path, "w") as handle:
+            handle.write(" time           out            pin\n")
+            for row in zip(np.concatenate((time, osc_time)), np.concatenate((out, osc)),
+                           np.concatenate((pin, np.zeros_like(osc)))):
+                handle.write(" " + "  ".join(f"{value:.12e}" for value in row) + "\n")
+        figures = selftest.figures(path, 168, 1.6e-6, 380e-9, osc_span=(0.9e-6, 0.1e-6))
+        assert figures["f_osc_mhz"] == pytest.approx(F0 * (1 + shift) / 1e6, rel=1e-5)
+        assert figures["osc_offset_pct"] == pytest.approx(100 * shift, abs=0.06)
