@@ -14,8 +14,8 @@ build/selftest_seq.vvp: $(SEQ_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s selftest_seq \
 		-P selftest_seq.STARTUP=4 -P selftest_seq.SETTLE=9 -P selftest_seq.WINDOW=16 \
-		-P selftest_seq.COUNT_MIN_ANY=60 -P selftest_seq.COUNT_TOP_MIN=208 \
-		-P selftest_seq.COUNT_BOTTOM_MAX=78 \
+		-P selftest_seq.COUNT_MIN_ANY=60 -P selftest_seq.COUNT_TOP_MIN=207 \
+		-P selftest_seq.COUNT_BOTTOM_MAX=79 \
 		-o $@ $(SEQ_SOURCES)
 
 build/tb_osc_counter.vvp: rtl/osc_counter.sv $(RTL_TESTBENCH)

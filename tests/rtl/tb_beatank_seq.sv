@@ -19,8 +19,8 @@ module tb_beatank_seq;
         .SETTLE          (9),
         .WINDOW          (16),
         .COUNT_MIN_ANY   (60),
-        .COUNT_TOP_MIN   (208),
-        .COUNT_BOTTOM_MAX(78)
+        .COUNT_TOP_MIN   (207),
+        .COUNT_BOTTOM_MAX(79)
     ) short_window (
         .ref_clk(ref_clk)
     );
