@@ -11,3 +11,7 @@ class DataError(BeatankError):
 
 class MeasureError(BeatankError):
     pass
+
+
+class SimulationError(BeatankError):
+    pass

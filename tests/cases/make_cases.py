@@ -65,6 +65,134 @@ PIN_CHOKE = 780e-9
 PIN_CHOKE_R = 2.0
 
 
+# tank model: block outputs with an ideal parallel RLC on each side, in the
+# files and vectors that beatank.blocks reads
+MODEL_SWEEP = np.linspace(100e6, 800e6, 141)
+MODEL_L = 15e-9
+MODEL_R = 600.0
+MODEL_C = 6.0e-12
+MODEL_UNIT = 0.14e-12
+MODEL_GM = 0.02
+MODEL_PIN_RATIO = 0.4
+MODEL_LNA_G = 2e-5
+MODEL_LNA_C = 0.1e-12
+MODEL_LNA_NOISE = 2e-23
+MODEL_ARRAY_NOISE = 1e-24
+MODEL_TEST_G = 1e-4
+MODEL_TEST_C = 80e-15
+MODEL_PAIR_G = (4e-3, 5e-3, 6e-3, 7e-3)
+MODEL_PAIR_C = 50e-15
+MODEL_SENSE = 1.0
+MODEL_BIT_PAIRS = [(low, high) for low in range(8) for high in range(low + 1, 8)]
+MODEL_NOISE_CODES = [0] + [1 << bit for bit in range(8)]
+MODEL_ARRAY_CODES = MODEL_NOISE_CODES + [(1 << low) | (1 << high) for low, high in MODEL_BIT_PAIRS] + [127, 255]
+MODEL_RX_SWEEP = np.linspace(100e6, 800e6, 701)
+
+
+def model_blocks(frequency=MODEL_SWEEP):
+    """Admittances of each block for both sides, as the fields of beatank.blocks.Blocks."""
+    omega = 2j * np.pi * frequency
+
+    def both(values):
+        return np.array([values, values])
+
+    def array(code):
+        return both(omega * code * MODEL_UNIT)
+
+    pair_tm = np.array([both(-conductance + omega * MODEL_PAIR_C) for conductance in MODEL_PAIR_G])
+    lna_rx = both(MODEL_LNA_G + omega * MODEL_LNA_C)
+    zero = both(0 * omega)
+    return {
+        "frequency": frequency,
+        "inductor": both(1 / (omega * MODEL_L) + 1 / MODEL_R),
+        "pads": both(omega * MODEL_C),
+        "mixer": zero,
+        "lna_rx": lna_rx,
+        "lna_tm": both(MODEL_TEST_G + omega * MODEL_TEST_C),
+        "limiter_rx": zero,
+        "limiter_tm": zero,
+        "pair_rx": np.array([both(omega * MODEL_PAIR_C)] * 4),
+        "pair_tm": pair_tm,
+        "array_off": array(0),
+        "array_bit": np.array([array(1 << bit) for bit in range(8)]),
+        "array_pair": np.array([array((1 << low) | (1 << high)) for low, high in MODEL_BIT_PAIRS]),
+        "array_check": np.array([array(127), array(255)]),
+        "array_noise": np.full((9, frequency.size), MODEL_ARRAY_NOISE),
+        "gm_pins": both(MODEL_GM + 0 * omega) * np.array([[1], [-1]]),
+        "gm_source": both(MODEL_GM * MODEL_PIN_RATIO + 0 * omega) * np.array([[1], [-1]]),
+        "reverse": 0 * omega,
+        "lna_noise": np.full(frequency.size, MODEL_LNA_NOISE),
+    }
+
+
+def model_receive(code, frequency):
+    """Admittance of one side in receive mode."""
+    omega = 2j * np.pi * frequency
+    capacitance = MODEL_C + code * MODEL_UNIT + MODEL_LNA_C + MODEL_PAIR_C
+    return 1 / (omega * MODEL_L) + 1 / MODEL_R + MODEL_LNA_G + omega * capacitance
+
+
+def write_model_case(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = MODEL_SWEEP
+    data = model_blocks(frequency)
+
+    def sides(tag, values):
+        return {f"yp_{tag}": values[0], f"yn_{tag}": values[1]}
+
+    array = {}
+    by_code = {0: data["array_off"], 127: data["array_check"][0], 255: data["array_check"][1]}
+    by_code.update({1 << bit: data["array_bit"][bit] for bit in range(8)})
+    by_code.update({(1 << low) | (1 << high): data["array_pair"][number]
+                    for number, (low, high) in enumerate(MODEL_BIT_PAIRS)})
+    for code in MODEL_ARRAY_CODES:
+        array.update(sides(f"c{code}", by_code[code]))
+    write(folder / "array.txt", "frequency", frequency, array)
+
+    # noise voltage across the sense resistors, which the reader turns back into current
+    for code in MODEL_NOISE_CODES:
+        load = by_code[code].mean(axis=0)
+        spectrum = np.sqrt(MODEL_ARRAY_NOISE) / np.abs(1 / MODEL_SENSE + load)
+        write(folder / f"array_noise_c{code}.txt", "frequency", frequency, {"onoise_spectrum": spectrum})
+
+    lna_rx = data["lna_rx"]
+    emf = np.ones(frequency.size, dtype=complex)
+    pin = MODEL_PIN_RATIO * emf
+    sense = data["gm_pins"] * pin / (1 / MODEL_SENSE + lna_rx)
+    write(folder / "lna.txt", "frequency", frequency, {
+        "sense_p": sense[0], "sense_n": sense[1], "pin": pin, "emf": emf,
+        **sides("rx", lna_rx), **sides("tm", data["lna_tm"]),
+        "pin_rx": 0 * emf, "out_rx": 2 * emf,
+    })
+    spectrum = np.sqrt(MODEL_LNA_NOISE) / np.abs(1 / MODEL_SENSE + lna_rx.mean(axis=0))
+    write(folder / "lna_noise.txt", "frequency", frequency, {"onoise_spectrum": spectrum})
+
+    pair = {}
+    for mode, values in (("rx", data["pair_rx"]), ("tm", data["pair_tm"])):
+        for step, code in enumerate((0, 64, 128, 192)):
+            pair.update(sides(f"{mode}{code}", values[step]))
+    write(folder / "pair.txt", "frequency", frequency, pair)
+
+    write(folder / "loads.txt", "frequency", frequency, {
+        **sides("limrx", data["limiter_rx"]), **sides("limtm", data["limiter_tm"]),
+        **sides("ind", data["inductor"]), **sides("pad", data["pads"]), **sides("mix", data["mixer"]),
+    })
+
+    # the whole circuit as rx_ac.sp writes it, with the same tank
+    emf = np.ones(MODEL_RX_SWEEP.size, dtype=complex)
+    pin = MODEL_PIN_RATIO * emf
+    for code in (0, 128, 255):
+        run = folder / f"rx_ac_code{code}"
+        run.mkdir(exist_ok=True)
+        write(run / "rx_ac.txt", "frequency", MODEL_RX_SWEEP, {
+            "out": 2 * MODEL_GM * pin / model_receive(code, MODEL_RX_SWEEP),
+            "pin": pin,
+            "term": emf / 3,
+            "emf": emf,
+        })
+
+
 def tank_impedance(frequency):
     omega = 2 * np.pi * frequency
     return 1 / (1 / TANK_R + 1 / (1j * omega * TANK_L) + 1j * omega * TANK_C)
@@ -160,6 +288,8 @@ def main():
         "term": 2 * half * (series + side),
         "emf": np.ones_like(SWEEP, dtype=complex),
     })
+
+    write_model_case(HERE / "model_rlc")
 
 
 if __name__ == "__main__":
