@@ -198,6 +198,39 @@ The bias stopped between receive and test mode.
   core off and dropped bias_ok. Fix: in the self-test bench test rises before
   en falls. The decode keeps the oscillator off while en is high.
 
+Tank model
+----------
+
+Code 127 above code 128 in the model, with each bit taken alone.
+  The first model added each bit's change as measured with that bit alone
+  on. At tt it put code 127 at 238.63 MHz and code 128 at 239.02 MHz, so
+  monotonic read 0, while rx_ac gave 239.92 MHz at code 127. At code 255 the
+  sum was 52.92 pF a side at 300 MHz against 52.30 pF simulated. The extracted
+  array couples each bit's bottom-plate net to the others' (0.33 pF a half in
+  all, 94 fF between bits 6 and 7). An off bit's net swings with the output
+  through its MIM, so a coupling capacitor carries current while one of its
+  two bits is on and the other off, and none when both are on. Each bit taken
+  alone counts it once too often. Fix: the array deck also simulates every
+  pair of bits, and the model adds a correction for each pair of set bits.
+  The sum then misses codes 127 and 255 by 0.05 % at most, and fc_err_pct is
+  0.02 % at tt.
+
+Model gain 0.11 dB above rx_ac at code 0.
+  With the output voltage the cascodes feed a little current back into the
+  input devices' sources, which moves the pin voltage that the gain is taken
+  against. Fix: the input stage's deck also gives the pin voltage that a
+  differential output voltage makes with the source at rest (r), and the
+  gain is H / (1 + r H). The model then meets the rx_ac curve within 0.001 dB
+  at codes 0 and 128 at tt.
+
+Model noise figure 0.012 dB above rx_noise at codes 128 and 255.
+  The model had taken the array's noise as 4kT Re(Y). With bit 7 on, a half
+  made the noise of 0.28 mS at 200 MHz against a loss of 0.35 mS, since
+  the kit's switch at zero drain voltage is quieter than its loss. Fix: the
+  array's noise current is simulated at code 0 and with each bit alone on.
+  The model's noise figure then meets rx_noise within 0.002 dB at codes 0,
+  128 and 255 at tt.
+
 Benches
 -------
 
@@ -253,3 +286,18 @@ On-switch gate to drain of 1.982 V at ff_cold.
   sign-off run at commit b5a99c7 gave 1.982 V at ff_cold and the crossing run
   1.981 V at ff_cold_rc_high. The excess over 1.98 V is the ringing of an on
   switch's drain below vss, with the gate at the highest supply.
+
+Test-mode loop gain below 2 at ss_hot and ss_cold.
+  The model bench gives loop_gain_min of 1.70 at ss_hot and 1.88 at
+  ss_cold, both at code 63, against 2.12 at tt and 2.84 at ff_cold. At
+  ss_hot 99 codes read below 2, the least in each tail step being 1.70,
+  1.96, 1.83 and 1.94 (codes 63, 127, 191 and 255). A tail step serves 64
+  codes, and within the base step the test-mode resonance falls from
+  548 MHz to 296 MHz, where the inductor's series loss and the array's
+  switches at 105 C raise the tank's loss. At code 63, ss_hot, the pair gives
+  3.67 mS against 2.16 mS of loss per side (inductor 1.19 mS, array 0.55 mS,
+  mixer 0.41 mS). The base step was lowered to 0.8 mA for the code 0 swing
+  at ff_cold and 105 C, so more tail current there costs swing. The circuit
+  is not changed yet and the loop_gain row is missed. Since the swing is set
+  by the tail current and the loop gain by gm, a pair with more gm for its
+  current is the place to look, against the capacitance it adds at code 0.
