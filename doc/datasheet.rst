@@ -1,0 +1,334 @@
+Beatank datasheet
+=================
+
+Beatank is a tunable receive LNA for 200 to 512 MHz on SKY130 at 1.8 V. Each
+input pin drives the source of a common-gate nfet_01v8 with a cascode above
+it, and each cascode drain is one end of an off-chip centre-tapped tank
+inductor returned to the supply. An 8-bit binary array of cap_mim_m3_1
+capacitors and nfet switches on each output tunes the tank, code 0 tuning
+highest. In test mode a switched cross-coupled pair turns the same tank into
+an oscillator, a limiter and a divide-by-4 prescaler give the clock osc_clk,
+and the self-test sequencer counts it for every code over windows of the
+tester's reference clock, checks the counts and reports PASS and a serial
+readback.
+
+::
+
+           vdd ──┬── tank L/2 ── out_p ──┬── tune_array (p half) ── tune_driver ── code[7:0]
+                 └── tank L/2 ── out_n ──┼── tune_array (n half)
+                                         ├── osc_pair ── itail, osc_on, code[7:6]
+   rf_inp ──┬── lna_cg, common gate ─────┤
+   rf_inn ──┘   and cascodes             └── limiter ── prescaler ── osc_clk ──> beatank_seq
+                vbcg, vbcas                              ref_clk, test, en, bias_ok ──┘
+   bias: beta multiplier with start-up ── vbcg, vbcas, itail, rx_on, osc_on, bias_ok
+
+In receive mode (EN high) the bias runs the input pair at 2.8 mA a side, the
+oscillator's tail is off and its gates sit at vdd/2, and the code pins reach
+the array through the sequencer, which is held in reset. In test mode (TEST
+high, EN low) the input pair is off, the cascode gates stay at vdd, the tail
+current flows in one of four steps chosen by code[7:6], and the sequencer
+owns the code.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Pin
+     - Type
+     - Function
+   * - rf_inp, rf_inn
+     - analog in
+     - Differential RF input, each pin on the source of a common-gate device. Each pin needs
+       a DC path to vss through the off-chip bias choke.
+   * - out_p, out_n
+     - analog out
+     - Tank nodes, one end each of the centre-tapped tank inductor whose tap is vdd, and the
+       inputs of the downstream mixer.
+   * - en
+     - digital in
+     - Receive enable, high for receive. EN high also holds the sequencer in reset and blocks
+       test mode.
+   * - test
+     - digital in
+     - Self-test, high with EN low for test mode.
+   * - code_pin[7:0]
+     - digital in
+     - Tuning code, passed to the array outside test mode and latched as the start code
+       when test mode begins.
+   * - ref_clk
+     - digital in
+     - Tester reference clock, 10 MHz in test mode. It may stop in receive mode.
+   * - pass
+     - digital out
+     - High after a complete sweep in which every check held.
+   * - sdo
+     - digital out
+     - Serial readback, one frame for each code counted.
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground.
+
+osc_clk, bias_ok and code[7:0] run between the analog top (cells/beatank.spice)
+and the sequencer (rtl/beatank_seq.sv) and are not pins of the IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     -
+   * - Junction temperature
+     - -40 to 105 C
+     -
+   * - Reference clock in test mode
+     - 10 MHz within 100 ppm
+     - the count limits below assume this
+   * - Tank inductor
+     - 15 nH a half, Q of 30, centre tap at vdd
+     - lumped
+   * - Input bias choke
+     - 780 nH a pin, self-resonant near 600 MHz
+     - lumped
+   * - Source
+     - 50 ohm balanced, AC-coupled
+     -
+   * - Load
+     - passive mixer on each output, nfet_01v8 switch pair behind 2 pF
+     -
+
+The benches model the board as benches/board.spice gives it: each tank half
+is 15 nH with 0.5 ohm in series and 1.81 kohm across it, each choke 780 nH
+with 2 ohm and 90 fF, each pad 0.3 pF, and each mixer switch returns through
+2 kohm to 0.6 V.
+
+Electrical characteristics
+--------------------------
+
+Figures are from the sign-off run named under each table. Corners are tt
+(1.80 V, 27 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high),
+ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The
+tuning array is simulated from its extracted layout (Magic, capacitance only)
+and every other cell from its schematic. Model figures come from the Python
+model fed by block simulations at the same corner.
+
+@RECEIVE@
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Rating
+     - Basis
+   * - Supply vdd
+     - 1.98 V
+     - the kit's 1.8 V device rating
+   * - Available RF input power, any code
+     - -20.8 dBm
+     - p1db safe_dbm at code 0, ff_cold, where the oscillator pair's drain-to-gate voltage
+       first reaches 1.98 V
+   * - Available RF input power, code 128
+     - @SAFE128@
+     - p1db safe_dbm, worst corner
+   * - Junction temperature
+     - -40 to 105 C
+     -
+
+The tank swings far above the supply before the gain compresses, so the
+input ratings are set by device voltage, not by compression. safe_dbm is the
+available power at which the largest probed terminal pair of a device on the
+tank or the input first reaches 1.98 V.
+
+Tuning
+------
+
+@TUNING@
+
+Self-test
+---------
+
+Sequence
+~~~~~~~~
+
+The sequencer is held in reset while bias_ok is low, TEST is low or EN is
+high. Reset is asserted at once and released on the second rising ref_clk
+edge after its cause has gone. On release the sequencer latches code_pin as
+the start code, waits STARTUP cycles and until it has seen osc_clk, and then
+steps through every code from the start code to 255. For each code it drives
+the code, waits SETTLE cycles, counts osc_clk over WINDOW cycles, and reads
+the count once the window flag has returned through its synchroniser. A
+count is cleared before each window, so a dead oscillator reads 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 50
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - STARTUP
+     - 128
+     - reference cycles before the first window, then until osc_clk is seen
+   * - SETTLE
+     - 32
+     - reference cycles between a code change and its window (the code settles SETTLE + 3)
+   * - WINDOW
+     - 512
+     - reference cycles counted, 51.2 us at 10 MHz
+   * - COUNT_MIN_ANY
+     - 1920
+     - least count at every code (150 MHz)
+   * - COUNT_TOP_MIN
+     - 6602
+     - least count at code 0
+   * - COUNT_BOTTOM_MAX
+     - 2558
+     - largest count at code 255
+
+Each code takes SETTLE + WINDOW + 9 = 553 reference cycles, the nine
+covering the count's return through the synchroniser and the counter's
+rearming. A full sweep from code 0 takes 141,728 cycles after reset release,
+14.17 ms at 10 MHz.
+
+Checks
+~~~~~~
+
+A part passes when every count read holds all of these:
+
+- the count is at least COUNT_MIN_ANY;
+- the count is at most the previous code's count less 2;
+- code 0's count, when the sweep starts at 0, is at least COUNT_TOP_MIN;
+- code 255's count is at most COUNT_BOTTOM_MAX.
+
+PASS rises at the end of the last frame slot after code 255 if every check
+held, and stays low after any failure until reset. At code 255 one code step
+is about 4 counts, so the 2-count decrease is met even with each count off
+by one in opposite directions, while a stuck code bit, which repeats a count,
+fails.
+
+Readback
+~~~~~~~~
+
+Each code's frame is 25 bits: a start bit of 1, the 8-bit code and the 16-bit
+count, MSB first. sdo changes on the rising edge of ref_clk and is sampled on
+the falling edge. A frame shifts out during the following code's settle and
+window, and a slot of 32 cycles after code 255 carries its frame. sdo is 0
+between frames.
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+1. Power the part with EN and TEST low and the reference clock running at
+   10 MHz.
+2. Set code_pin to the start code, 0 for a full sweep.
+3. Raise TEST with EN low. The bias starts (bias_ok) within the start-up
+   time below, the oscillator starts, and the sweep begins.
+4. Capture sdo on the falling edge of ref_clk, and read PASS once it rises,
+   or 142,000 cycles (14.2 ms) after TEST rose, which covers the bias
+   start-up, the reset release and the sweep.
+5. Lower TEST to end the test. Raising EN, or lowering TEST, resets the
+   sequencer at once, and the code pins pass through again.
+
+A tester that needs a single code's frequency can start the sweep at that
+code and read the first frame. The count gives the test-mode frequency as
+4 x count x f_ref / WINDOW.
+
+Guard bands
+~~~~~~~~~~~
+
+The oscillator runs slightly above the receive centre, because in test mode
+the input pair is off and the oscillator pair carries its tail current. The
+selftest bench measures both on transistors at codes 0, 128 and 255 at the
+four corners, and at code 0 at ff_cold and 105 C: the receive centre from an
+impulse through the input, and the test-mode frequency from the tank's zero
+crossings over 1.1 us of the first window (osc_offset_pct, the test-mode
+frequency over the receive centre, less 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 18 18
+
+   * - Corner
+     - Code 0 (%)
+     - Code 128 (%)
+     - Code 255 (%)
+   * - tt
+     - +0.650
+     - +0.213
+     - +0.152
+   * - ss_hot
+     - +0.626
+     - +0.214
+     - +0.170
+   * - ss_cold
+     - +0.705
+     - +0.216
+     - +0.129
+   * - ff_cold
+     - +0.639
+     - +0.237
+     - +0.185
+   * - ff_cold at 105 C
+     - +0.511
+     -
+     -
+
+These offsets are from `signoff sim signoff/beatank.toml selftest` on every
+corner at commit c65eac5, with the extracted array. A count over the window
+T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
+is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
+has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a
+receive centre above that over 1.00705, the largest offset measured:
+
+    COUNT_TOP_MIN >= 1 + 6553.6 x 1.00705 / (1 - 100 ppm) = 6601.4, so 6602.
+
+At code 255 the measured offsets are all positive, which would allow a count
+slightly above the band edge. That is not credited, so the offset is taken
+as 0:
+
+    COUNT_BOTTOM_MAX <= 2560 / (1 + 100 ppm) - 1 = 2558.7, so 2558.
+
+With these limits PASS implies a receive centre at or above 512 MHz at code 0
+and at or below 200 MHz at code 255. A good part keeps room: the lowest
+test-mode frequency at code 0 in those runs is 533.2 MHz (ss_hot), 6825
+counts, and the highest at code 255 is 189.9 MHz (ff_cold), 2431 counts.
+
+@SEQTIMING@
+
+Estimated or not modelled
+-------------------------
+
+- Noise figures come from .noise in receive mode. The limiter and prescaler
+  are off in receive mode, and no clocked circuit runs there, so no
+  periodic noise analysis is needed. ngspice has none.
+- The kit's MIM model has one global process parameter and no per-device
+  mismatch. The imbalance row sees MOS mismatch and the drawn array's own
+  asymmetry, not MIM unit mismatch.
+- The array is extracted for capacitance only. Strap resistance, and the
+  array's Q from its layout, are not in any figure.
+- Every cell but the tuning array is simulated from its schematic with
+  junction areas and estimated wire loads, not from a layout.
+- The test-mode offsets are measured over the first microseconds of
+  oscillation with short sequencer parameters. Drift of the offset over a
+  51.2 us window is not simulated.
+- The sequencer is simulated in RTL (Icarus, and in d_cosim with the
+  transistors). Its routed netlist is timed but not simulated with the
+  analog blocks.
+
+Curves
+------
+
+@CURVES@
