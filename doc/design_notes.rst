@@ -130,6 +130,27 @@ Test-mode swing of 0.66 V at code 0 with the drawn array.
   corners then gave 0.58 V and 1.914 V there, and at least 0.255 V a side at
   every code and corner.
 
+Test-mode loop gain of 1.70 at ss_hot, code 63 (model).
+  The model bench gave loop_gain_min of 1.70 at ss_hot and 1.88 at ss_cold,
+  both at code 63, the slow end of the base tail step, where the test-mode
+  resonance has fallen from 548 MHz to 296 MHz and the tank's loss is 2.16 mS
+  a side (inductor 1.19 mS, array 0.55 mS, mixer 0.41 mS) against 3.67 mS
+  from the pair. The base step could not simply rise, because it sets the
+  swing at code 0, ff_cold and 105 C. Attempts, each by the model at ss_hot
+  and selftest at ff_cold, code 0 and 105 C, on the extracted array:
+
+  1. Pair of 90 um with 0.29 pF coupling: loop gain 1.82.
+  2. Pair of 120 um with 0.39 pF coupling: 1.91, swing 0.59 V and 1.917 V on
+     the mixer switch, code 0 at 527.5 MHz at ss_hot. With the base step at
+     0.9 mA as well: 2.12, but 0.67 V and 1.971 V. A pair of 180 um at
+     0.8 mA gave 2.00 with code 0 at 523.6 MHz.
+  3. Pair of 150 um with 0.48 pF coupling and the base step at 0.85 mA:
+     2.07 at ss_hot and 2.36 at ss_cold, swing 0.63 V and 1.946 V, code 0 at
+     525.5 MHz at ss_hot.
+
+  Fix: attempt 3. The pair now adds about 0.2 pF a side in test mode against
+  the architecture's 60 fF, which costs code 0 about 6 MHz at ss_hot.
+
 Bias
 ----
 
@@ -312,17 +333,3 @@ On-switch gate to drain of 1.982 V at ff_cold.
   1.981 V at ff_cold_rc_high. The excess over 1.98 V is the ringing of an on
   switch's drain below vss, with the gate at the highest supply.
 
-Test-mode loop gain below 2 at ss_hot and ss_cold.
-  The model bench gives loop_gain_min of 1.70 at ss_hot and 1.88 at
-  ss_cold, both at code 63, against 2.12 at tt and 2.84 at ff_cold. At
-  ss_hot 99 codes read below 2, the least in each tail step being 1.70,
-  1.96, 1.83 and 1.94 (codes 63, 127, 191 and 255). A tail step serves 64
-  codes, and within the base step the test-mode resonance falls from
-  548 MHz to 296 MHz, where the inductor's series loss and the array's
-  switches at 105 C raise the tank's loss. At code 63, ss_hot, the pair gives
-  3.67 mS against 2.16 mS of loss per side (inductor 1.19 mS, array 0.55 mS,
-  mixer 0.41 mS). The base step was lowered to 0.8 mA for the code 0 swing
-  at ff_cold and 105 C, so more tail current there costs swing. The circuit
-  is not changed yet and the loop_gain row is missed. Since the swing is set
-  by the tail current and the loop gain by gm, a pair with more gm for its
-  current is the place to look, against the capacitance it adds at code 0.
