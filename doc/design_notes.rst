@@ -148,7 +148,7 @@ Test-mode loop gain of 1.70 at ss_hot, code 63 (model).
      2.07 at ss_hot and 2.36 at ss_cold, swing 0.63 V and 1.946 V, code 0 at
      525.5 MHz at ss_hot.
 
-  Fix: attempt 3. The pair now adds about 0.2 pF a side in test mode against
+  Fix: attempt 3. The pair now adds about 0.25 pF a side against
   the architecture's 60 fF, which costs code 0 about 6 MHz at ss_hot.
 
 Bias
