@@ -8,10 +8,11 @@ all: main
 
 -include rtl.mk
 
-# receive benches at typical and the datasheet curves
+# receive benches and the model at typical, and the datasheet curves
 main: rtl extracted
 	signoff sim signoff/beatank.toml rx_ac --corner tt
 	signoff sim signoff/beatank.toml rx_noise --corner tt
+	signoff sim signoff/beatank.toml model --corner tt
 	$(PYTHON) -m beatank.plots --runs build/signoff --corner tt --out doc
 
 pytest:

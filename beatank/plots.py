@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from beatank import BeatankError, measure, wrdata
+from beatank import BeatankError, measure, rx_ac, wrdata
 
 CODES = (0, 128, 255)
 STYLE = {"figure.figsize": (5.0, 3.2), "figure.dpi": 100, "font.size": 8}
@@ -61,6 +61,44 @@ def noise_figure(root, corner, out):
     plt.close(figure)
 
 
+def tuning_curve(root, corner, out):
+    folder = Path(root) / "beatank.sim.model" / "spec" / "model" / corner
+    table = folder / "model_codes.csv"
+    if not table.is_file():
+        raise BeatankError(f"no {table}; run the model bench first")
+    lines = [line for line in table.read_text().splitlines() if line and not line.startswith("#")]
+    header = lines[0].split(",")
+    try:
+        data = np.array([[float(field or "nan") for field in line.split(",")] for line in lines[1:]])
+    except ValueError as err:
+        raise BeatankError(f"{table}: {err}") from err
+    if data.shape != (256, len(header)):
+        raise BeatankError(f"{table} holds {data.shape[0]} codes, not 256")
+    code = data[:, header.index("code")]
+    centre = data[:, header.index("fc_mhz")]
+    step = data[:, header.index("step_pct")]
+
+    # the whole circuit at the same corner, from the model bench's own runs
+    points = {}
+    for sample in CODES:
+        points[sample] = rx_ac.figures(folder / f"rx_ac_code{sample}" / "rx_ac.txt")["fc_mhz"]
+
+    figure, (axis_fc, axis_step) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 4.2))
+    axis_fc.plot(code, centre, label="model")
+    axis_fc.plot(list(points), list(points.values()), "o", label="transistors")
+    axis_fc.axhline(512, color="0.4", linestyle="--", linewidth=0.8)
+    axis_fc.axhline(200, color="0.4", linestyle="--", linewidth=0.8)
+    axis_fc.set(ylabel="centre frequency (MHz)")
+    axis_fc.legend()
+    axis_step.plot(code[:-1], step[:-1])
+    axis_step.set(xlabel="code", ylabel="step to next code (%)", ylim=(0, None))
+    for axis in (axis_fc, axis_step):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(out) / f"tuning_{corner}.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="beatank.plots", description="Datasheet curves from signoff sim runs.")
     parser.add_argument("--runs", default="build/signoff", help="folder that holds the signoff sim runs")
@@ -71,6 +109,7 @@ def main(argv=None):
     try:
         gain_and_s11(args.runs, args.corner, args.out)
         noise_figure(args.runs, args.corner, args.out)
+        tuning_curve(args.runs, args.corner, args.out)
     except BeatankError as err:
         print(f"{parser.prog}: error: {err}", file=sys.stderr)
         return 1

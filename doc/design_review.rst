@@ -38,8 +38,9 @@ test exists in the project now.
      - The first self-test window can open before the bias has settled, so code 0 fails on a good part.
      - risks selftest
      - bias_ok from the bias is the sequencer's reset, then a STARTUP wait and a seen osc_clk.
-     - seq_bench case with a late oscillator
-     - sequencer not built
+     - seq_bench case with an oscillator that starts 356 cycles after osc_on, which still
+       passes; selftest at every corner through the sequencer
+     - exists
    * - R4
      - ngspice devices are noiseless in transient and the circuit is symmetric, so the oscillator
        starts from round-off or not at all.
@@ -51,27 +52,31 @@ test exists in the project now.
      - Codes 128 and 255 are reached only after hundreds of microseconds when the sweep starts at 0.
      - risks selftest
      - The sequencer latches code_pin as its start code.
-     - selftest through the sequencer in d_cosim
-     - sequencer not built; the code pins drive the array directly
+     - selftest at start codes 0, 128 and 255 through the sequencer in d_cosim, which drives the
+       array's code in test mode
+     - exists
    * - R6
      - A 25-bit frame does not fit the settle time, and code 255 has no slot.
      - other
      - A frame shifts during the next code's settle and window, and a last slot follows code 255.
-     - seq_bench decodes every frame
-     - sequencer not built
+     - seq_bench decodes every frame of sweeps from codes 0, 128 and 255, the last slot included
+     - exists
    * - R7
      - A dead oscillator or a stuck count LSB passes the checks.
      - other
      - COUNT_MIN_ANY on every code, a counter cleared from the ref_clk domain, WINDOW = 512 and each
        count at least 2 below the previous one.
-     - seq_bench cases; the window counter's own testbench for the cleared count
-     - counter exists, checks not built
+     - seq_bench cases with the oscillator dead from code 252 and at code 255 alone, code bit 0
+       stuck on and stuck off, and steps of 1 and 2 counts; the window counter's own testbench
+       for the cleared count
+     - exists
    * - R8
      - Powered up with TEST high and EN low, the sequencer never sees a reset.
      - other
      - bias_ok is the power-on reset.
-     - seq_reset with TEST high from time zero
-     - sequencer not built
+     - seq_reset with TEST high from time zero (unknowns = 0), and the seq_bench case of power-up
+       with TEST high
+     - exists
    * - R9
      - A two-leg tail gives too little swing at code 127 at ss_cold and too much at code 0 fast and hot.
      - other
@@ -125,10 +130,12 @@ A second review of the plan, also by reading, added two cases.
      - The PASS count limits equal the band edges but are applied to the test-mode frequency, so a
        2 % test-mode offset passes a part whose receive centre misses the band.
      - other; wrong PASS
-     - COUNT_TOP_MIN and COUNT_BOTTOM_MAX must include the worst measured offset and the counting
-       error.
-     - seq_bench, once the sequencer exists
-     - sequencer not built; the rule stands in the pending list
+     - COUNT_TOP_MIN = 6602 and COUNT_BOTTOM_MAX = 2558, from the largest test-mode offset that
+       selftest measured (+0.705 % at code 0) and one count with a reference within 100 ppm. The
+       datasheet gives the derivation.
+     - selftest prints osc_offset_pct at every corner; seq_bench holds a part one count outside
+       each limit to a fail and one on the limit to a pass
+     - exists
 
 A review of the first cut ran the landed circuit and added these cases.
 
@@ -175,3 +182,14 @@ A review of the first cut ran the landed circuit and added these cases.
        extraction, which every bench simulates.
      - imbalance with 30 fixed-seed samples on the extracted array
      - exists
+
+Departures from the plan
+------------------------
+
+Two parts of the built design differ from the plan and were not reviewed
+again. The oscillator pair is 150 um with a base tail step of 0.85 mA, so
+that the model's loop gain holds 2 at code 63 at ss_hot, and it adds about
+0.25 pF a side against the plan's 60 fF. The design notes give the attempts.
+A full self-test sweep takes 141,728 reference cycles against the plan's
+139,424, because each code also spends nine cycles on the count's return
+and the counter's rearming.

@@ -15,8 +15,8 @@ TEST pin.
                  └── tank L/2 ── out_n ──┼── tune_array (n half)
                                          ├── osc_pair ── itail, osc_on, code 7:6
  rf_inp ──┬── lna_cg, common gate ───────┤
- rf_inn ──┘   and cascodes               └── limiter ── prescaler ── osc_clk ──> counter
-              vbcg, vbcas                                              ref_clk, test, bias_ok
+ rf_inn ──┘   and cascodes               └── limiter ── prescaler ── osc_clk ──> beatank_seq
+              vbcg, vbcas                                  ref_clk, test, en, bias_ok ──┘
  bias: beta multiplier with start-up ── vbcg, vbcas, itail, rx_on, osc_on, bias_ok
 ```
 
@@ -28,11 +28,13 @@ TEST pin.
 | bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd whenever the bias runs), itail and bias_ok |
 | tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm |
 | tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
-| osc_pair | cells/osc_pair.spice | Cross-coupled pair of 60 um coupled through MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 |
+| osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 (0.85, 1.35, 1.55 and 2.05 mA at tt) |
 | limiter | cells/limiter.spice | MIM-coupled from both outputs, two resistor-loaded gain stages, two inverters, powered only in test mode |
 | prescaler | cells/prescaler.spice | Two TSPC divide-by-2 stages |
 | beatank | cells/beatank.spice | Top level, connects the cells |
-| osc_counter | rtl/osc_counter.sv | Window counter of the self-test, the part of the sequencer built so far |
+| beatank_seq | rtl/beatank_seq.sv | Self-test sequencer in SystemVerilog: reset from bias_ok, TEST and EN, the start code from code_pin, a window per code, the range and decrease checks, PASS and the serial readback |
+| osc_counter | rtl/osc_counter.sv | The sequencer's window counter in the osc_clk domain, cleared from the ref_clk domain |
+| selftest_seq | rtl/selftest_seq.sv | The sequencer with one input and one output vector for ngspice's d_cosim, simulation only |
 
 The board fixture (benches/board.spice) holds the balanced 50 ohm source, the
 780 nH input chokes, the 15 nH tank halves with Q = 30 at 320 MHz, and the
@@ -194,7 +196,9 @@ extracted array of commit b5a99c7).
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic (for the
-layout script), Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib,
+layout script), OpenROAD-flow-scripts under $FLOW_HOME with its sky130hd
+platform (for the sequencer's flow), Yosys (for `make seq-synth`), Python 3
+with numpy, scipy, scikit-rf, pytest and matplotlib,
 KLayout's Python module under $PYTHON_EXE (for the layout picture only), the
 SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which is installed on the
 machine and not part of this project. `signoff run` ends with its verdict.
@@ -203,10 +207,13 @@ stands in signoff/pending.
 
 ## Use
 
-    make main        # receive benches at typical and the curves in doc/
+    make main        # receive benches and the model at typical, and the curves in doc/
     make layout      # build/gds/tune_array.gds from layout/tune_array.tcl
     make extracted   # Magic's extraction of the array and its merged copy for the benches
     make layout-png  # doc/tune_array_layout.png from the built GDS
+    make seq-bench   # the sequencer's self-checking bench around an oscillator model
+    make seq-reset   # the sequencer's reset test with TEST high from time zero
+    make seq-synth   # generic Yosys synthesis of the sequencer, failing on a latch
     make test        # pytest, the counter's testbench, then signoff run on every configuration
     make crossings   # the shortest bench of each block at the corner crossings, outside CI
 
