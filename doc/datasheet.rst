@@ -121,7 +121,157 @@ tuning array is simulated from its extracted layout (Magic, capacitance only)
 and every other cell from its schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-@RECEIVE@
+Receive mode, from `signoff run signoff/beatank.toml` at commit 838de04, on transistors with the extracted array:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 22 14
+
+   * - Figure
+     - Code 0
+     - Code 128
+     - Code 255
+     - Worst of four corners
+     - Limit
+   * - Gain, pins to tank at centre (dB)
+     - 32.8
+     - 27.2
+     - 24.8
+     - 22.3 (ss_hot, code 255)
+     - at least 12
+   * - Centre frequency (MHz)
+     - 540.0
+     - 238.5
+     - 178.4
+     - 525.5 (ss_hot, code 0), 190.0 (ff_cold, code 255)
+     - at least 512 at code 0, at most 200 at code 255
+   * - Rejection 20 % above centre (dB)
+     - 15.2
+     - 16.6
+     - 16.7
+     - 14.8 (ff_cold, code 0)
+     - at least 10
+   * - Worst S11, 200 to 512 MHz (dB)
+     - -15.1
+     - -15.0
+     - -15.0
+     - -12.3 (ff_cold)
+     - -10 or better
+   * - NF from .noise, source at 290 K (dB)
+     - 3.76
+     - 3.86
+     - 3.99
+     - 5.19 (ss_hot, code 255)
+     - 5.5 or less (4.6 stretch)
+   * - Input P1dB (dBm, stretch)
+     -
+     - -3.7
+     -
+     - -5.0 (ff_cold)
+     - -18 or more
+
+The columns are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 26 18
+
+   * - Figure
+     - tt
+     - Worst of four corners
+     - Limit
+   * - Receive power (mW)
+     - 10.8
+     -
+     - 30 or less
+   * - Transient gain from power-up, code 128 (dB)
+     - 27.2
+     - 24.8 (ss_hot)
+     - at least 12
+   * - Bias start-up after supply, EN or TEST (us)
+     - 1.17
+     - 1.89 (ss_cold)
+     - 10 or less
+   * - Ring-down after a kick into the tank (dB)
+     - 49.1
+     - 46.8 (ss_cold, code 255)
+     - at least 20
+   * - Tank capacitance ratio, code 255 over code 0
+     - 9.16
+     - 8.54 (ff_cold)
+     - at least 8
+   * - P/N centre-frequency imbalance, 30 samples (%)
+     - 0.0047
+     -
+     - 1 or less
+
+Test mode and the model, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 26 18
+
+   * - Figure
+     - tt
+     - Worst of four corners
+     - Limit
+   * - Count against receive centre, codes 0, 128, 255 (%, transistors)
+     - 1.22
+     - 1.22 (tt, code 255)
+     - within 5
+   * - Largest test-mode terminal pair, code 0 at 105 C (V, transistors)
+     -
+     - 1.946 (ff_cold)
+     - 1.98 or less
+   * - Test-mode swing a side, codes 0, 128, 255 (V, transistors)
+     - 0.40 to 0.47
+     - 0.27 (ss_cold, code 255) to 0.63 (ff_cold, code 0, 105 C)
+     -
+   * - Loop gain, least of 256 codes (model)
+     - 2.68
+     - 2.07 (ss_hot, code 63)
+     - at least 2
+   * - Centre frequency falls at every code (model)
+     - yes
+     - yes
+     -
+   * - Deepest crossing of adjacent codes below peak (dB, model)
+     - 0.41
+     - 0.54 (ss_hot, codes 0 and 1)
+     - 1 or less
+   * - Model centre against transistors, codes 0, 128, 255 (%)
+     - 0.022
+     - 0.023 (ff_cold)
+     - 2 or less
+
+The count error is taken with the short sequencer parameters of the bench
+(WINDOW = 16), where one count is 2.5 MHz, so it is mostly the window's own
+resolution. The offset of the oscillation itself is given under Guard bands.
+The imbalance row sees MOS mismatch and the drawn array's asymmetry only.
+
+The sequencer's routed layout, from the same run (the kit's stock OpenROAD
+flow on sky130hd, flow/seq_flow.sh, slow and fast corners each timed alone
+with a 5 % derate and parasitics extracted from the routed wires):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - DRC, antenna and unrouted violations
+     - 0
+     - 0
+   * - Worst setup slack (ns)
+     - 1.09
+     - at least 0
+   * - Worst hold slack (ns)
+     - 0.097
+     - at least 0
+
+The flow's clocks are ref_clk at 100 ns and osc_clk at 6.0 ns, asynchronous
+to each other. The prescaled oscillator is at most 650 MHz / 4 = 162.5 MHz.
 
 Absolute maximum ratings
 ------------------------
@@ -141,7 +291,7 @@ Absolute maximum ratings
      - p1db safe_dbm at code 0, ff_cold, where the oscillator pair's drain-to-gate voltage
        first reaches 1.98 V
    * - Available RF input power, code 128
-     - @SAFE128@
+     - -16.2 dBm
      - p1db safe_dbm, worst corner
    * - Junction temperature
      - -40 to 105 C
@@ -155,7 +305,41 @@ tank or the input first reaches 1.98 V.
 Tuning
 ------
 
-@TUNING@
+The tuning curve below is the model's, fed by block simulations at tt on
+the extracted array, with the whole circuit's centre at codes 0, 128 and 255
+from the same model bench. The step to the next code falls from 1.80 % at
+code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
+0.125 % (ff_cold, code 254) and 1.93 % (ss_cold, code 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Code 0 (MHz)
+     - Code 255 (MHz)
+     - Least step (%)
+   * - tt
+     - 540.0
+     - 178.4
+     - 0.131
+   * - ss_hot
+     - 525.5
+     - 168.0
+     - 0.135
+   * - ss_cold
+     - 527.8
+     - 168.1
+     - 0.136
+   * - ff_cold
+     - 555.5
+     - 190.1
+     - 0.125
+
+These are model figures from `signoff run signoff/beatank.toml` at commit 838de04. The model's centre meets the
+transistors within 0.023 % at codes 0, 128 and 255 at every corner.
+
+.. image:: tuning_tt.png
 
 Self-test
 ---------
@@ -192,7 +376,7 @@ count is cleared before each window, so a dead oscillator reads 0.
      - 1920
      - least count at every code (150 MHz)
    * - COUNT_TOP_MIN
-     - 6602
+     - 6611
      - least count at code 0
    * - COUNT_BOTTOM_MAX
      - 2558
@@ -214,10 +398,12 @@ A part passes when every count read holds all of these:
 - code 255's count is at most COUNT_BOTTOM_MAX.
 
 PASS rises at the end of the last frame slot after code 255 if every check
-held, and stays low after any failure until reset. At code 255 one code step
-is about 4 counts, so the 2-count decrease is met even with each count off
-by one in opposite directions, while a stuck code bit, which repeats a count,
-fails.
+held, and stays low after any failure until reset. Each count may be off by
+one in either direction, so two adjacent counts can differ by the true step
+less 2. The least true step is 3.05 counts (ff_cold, code 254 to 255, from
+the model's 0.125 % of 2432 counts), so a good part always shows a fall of
+at least 2, while a stuck code bit, which repeats a count, fails. The margin
+is small at the bottom of the band, at the fast corner.
 
 Readback
 ~~~~~~~~
@@ -266,34 +452,33 @@ frequency over the receive centre, less 1).
      - Code 128 (%)
      - Code 255 (%)
    * - tt
-     - +0.650
-     - +0.213
-     - +0.152
+     - +0.735
+     - +0.198
+     - +0.114
    * - ss_hot
-     - +0.626
-     - +0.214
-     - +0.170
+     - +0.668
+     - +0.203
+     - +0.136
    * - ss_cold
-     - +0.705
-     - +0.216
-     - +0.129
+     - +0.842
+     - +0.208
+     - +0.097
    * - ff_cold
-     - +0.639
-     - +0.237
-     - +0.185
+     - +0.712
+     - +0.210
+     - +0.136
    * - ff_cold at 105 C
-     - +0.511
+     - +0.368
      -
      -
 
-These offsets are from `signoff sim signoff/beatank.toml selftest` on every
-corner at commit c65eac5, with the extracted array. A count over the window
+These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04. A count over the window
 T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
 is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
 has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a
-receive centre above that over 1.00705, the largest offset measured:
+receive centre above that over 1.00842, the largest offset measured:
 
-    COUNT_TOP_MIN >= 1 + 6553.6 x 1.00705 / (1 - 100 ppm) = 6601.4, so 6602.
+    COUNT_TOP_MIN >= 1 + 6553.6 x 1.00842 / (1 - 100 ppm) = 6610.5, so 6611.
 
 At code 255 the measured offsets are all positive, which would allow a count
 slightly above the band edge. That is not credited, so the offset is taken
@@ -303,10 +488,10 @@ as 0:
 
 With these limits PASS implies a receive centre at or above 512 MHz at code 0
 and at or below 200 MHz at code 255. A good part keeps room: the lowest
-test-mode frequency at code 0 in those runs is 533.2 MHz (ss_hot), 6825
-counts, and the highest at code 255 is 189.9 MHz (ff_cold), 2431 counts.
+test-mode frequency at code 0 in those runs is 527.5 MHz (ss_hot), 6752
+counts, and the highest at code 255 is 189.6 MHz (ff_cold), 2426 counts.
 
-@SEQTIMING@
+The sequencer's routed timing is given under Electrical characteristics.
 
 Estimated or not modelled
 -------------------------
@@ -331,4 +516,11 @@ Estimated or not modelled
 Curves
 ------
 
-@CURVES@
+The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise
+and the model bench at tt on the extracted array), and the layout picture by
+`make layout-png`.
+
+.. image:: gain_tt.png
+.. image:: s11_tt.png
+.. image:: nf_tt.png
+.. image:: tune_array_layout.png

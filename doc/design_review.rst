@@ -130,8 +130,8 @@ A second review of the plan, also by reading, added two cases.
      - The PASS count limits equal the band edges but are applied to the test-mode frequency, so a
        2 % test-mode offset passes a part whose receive centre misses the band.
      - other; wrong PASS
-     - COUNT_TOP_MIN = 6602 and COUNT_BOTTOM_MAX = 2558, from the largest test-mode offset that
-       selftest measured (+0.705 % at code 0) and one count with a reference within 100 ppm. The
+     - COUNT_TOP_MIN = 6611 and COUNT_BOTTOM_MAX = 2558, from the largest test-mode offset that
+       selftest measured (+0.842 % at code 0) and one count with a reference within 100 ppm. The
        datasheet gives the derivation.
      - selftest prints osc_offset_pct at every corner; seq_bench holds a part one count outside
        each limit to a fail and one on the limit to a pass

@@ -6,7 +6,7 @@ module beatank_seq #(
     parameter int WINDOW           = 512,
     parameter int COUNT_MIN_ANY    = 1920,
     // 512 and 200 MHz moved inward by the test-mode offset and the count error
-    parameter int COUNT_TOP_MIN    = 6602,
+    parameter int COUNT_TOP_MIN    = 6611,
     parameter int COUNT_BOTTOM_MAX = 2558
 ) (
     input  logic       ref_clk,

@@ -8,7 +8,7 @@ module selftest_seq #(
     parameter int SETTLE           = 32,
     parameter int WINDOW           = 512,
     parameter int COUNT_MIN_ANY    = 1920,
-    parameter int COUNT_TOP_MIN    = 6602,
+    parameter int COUNT_TOP_MIN    = 6611,
     parameter int COUNT_BOTTOM_MAX = 2558
 ) (
     input  logic [12:0] din,

@@ -93,35 +93,47 @@ Python module under $PYTHON_EXE) from the built GDS.
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` at commit
-b5a99c7, run by `.ci/run` in a clean clone. The tuning array is simulated
-from its extraction (Magic, capacitance only, parallel devices merged by
-layout/merge_parallel.py), and every other cell from its schematic. The full
-table over the corners is left in build/signoff/beatank/spec/table.md by such a
-run.
+838de04, which ended SIGNOFF PASS (25 of 25 spec items, and the three
+planted faults caught). The tuning array is simulated from its extraction
+(Magic, capacitance only, parallel devices merged by
+layout/merge_parallel.py), and every other cell from its schematic. Model
+rows come from the Python model fed by block simulations at the same corner.
+The full table over the corners is left in build/signoff/beatank/spec/table.md
+by such a run, and the datasheet (doc/datasheet.rst) gives the rest.
 
 | Figure | Code 0 | Code 128 | Code 255 | Worst of four corners | Limit |
 |---|---|---|---|---|---|
-| Gain, pins to tank at centre (dB) | 32.8 | 27.3 | 24.8 | 22.3 (ss_hot, code 255) | at least 12 |
-| Centre frequency (MHz) | 546.2 | 239.0 | 178.6 | 531.4 (ss_hot) / 190.3 (ff_cold) | at least 512 / at most 200 |
-| Rejection 20 % above centre (dB) | 15.1 | 16.6 | 16.7 | 14.8 (ff_cold, code 0) | at least 10 |
+| Gain, pins to tank at centre (dB) | 32.8 | 27.2 | 24.8 | 22.3 (ss_hot, code 255) | at least 12 |
+| Centre frequency (MHz) | 540.0 | 238.5 | 178.4 | 525.5 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
+| Rejection 20 % above centre (dB) | 15.2 | 16.6 | 16.7 | 14.8 (ff_cold, code 0) | at least 10 |
 | Worst S11, 200 to 512 MHz (dB) | -15.1 | -15.0 | -15.0 | -12.3 (ff_cold) | -10 or better |
-| NF from .noise, source at 290 K (dB) | 3.77 | 3.86 | 3.99 | 5.19 (ss_hot, code 255) | 5.5 or less |
-| Test-mode count against receive centre (%) | 1.00 | 0.75 | 0.29 | 1.37 (ss_cold, code 255) | within 5 |
-| Input P1dB (dBm, stretch) | | -3.7 | | -4.9 (ff_cold) | -18 or more |
-| Largest safe input (dBm) | -20.5 | -14.3 | -11.6 | -16.2 at code 128 (ff_cold) | -18 or more at code 128 |
+| NF from .noise, source at 290 K (dB) | 3.76 | 3.86 | 3.99 | 5.19 (ss_hot, code 255) | 5.5 or less |
+| Test-mode count against receive centre (%) | 0.76 | 0.10 | 1.22 | 1.22 (tt, code 255) | within 5 |
+| Input P1dB (dBm, stretch) | | -3.7 | | -5.0 (ff_cold) | -18 or more |
+| Largest safe input (dBm) | -20.5 | -14.2 | -11.5 | -16.2 at code 128 (ff_cold) | -18 or more at code 128 |
 
-The typical columns are at tt (1.80 V, 27 C).
+The code columns are at tt (1.80 V, 27 C).
 
 | Figure | tt | Worst of four corners | Limit |
 |---|---|---|---|
-| Tank capacitance ratio, code 255 over code 0 | 9.35 | 8.73 (ff_cold) | at least 8 |
-| Array alone, code 255 over code 0, each half (array_c) | 10.50 | 9.87 (ff_cold) | at least 8 |
+| Tank capacitance ratio, code 255 over code 0 | 9.16 | 8.54 (ff_cold) | at least 8 |
 | Receive power (mW) | 10.8 | | 30 or less |
-| Transient gain from power-up, code 128 (dB) | 27.3 | 24.8 (ss_hot) | at least 12 |
+| Transient gain from power-up, code 128 (dB) | 27.2 | 24.8 (ss_hot) | at least 12 |
 | Bias start-up (us) | 1.17 | 1.89 (ss_cold) | 10 or less |
-| Ring-down after a kick (dB) | 49.2 | 47.0 (ss_cold, code 255) | at least 20 |
+| Ring-down after a kick (dB) | 49.1 | 46.8 (ss_cold, code 255) | at least 20 |
 | Centre-frequency imbalance, 30 samples (%) | 0.0047 | | 1 or less |
-| Largest test-mode terminal pair, code 0, ff_cold at 105 C (V) | | 1.91 | 1.98 or less |
+| Largest test-mode terminal pair, code 0, ff_cold at 105 C (V) | | 1.946 | 1.98 or less |
+| Test-mode loop gain, least of 256 codes (model) | 2.68 | 2.07 (ss_hot, code 63) | at least 2 |
+| Centre frequency falls at every code step (model) | yes | yes | |
+| Adjacent codes cross below peak (dB, model) | 0.41 | 0.54 (ss_hot) | 1 or less |
+| Model centre against the transistors (%) | 0.022 | 0.023 (ff_cold) | 2 or less |
+| Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
+| Routed sequencer: violations, setup and hold slack (ns) | 0, 1.09, 0.097 | | 0, at least 0 |
+
+The array alone (array_c, `signoff run signoff/tune_array.toml`) gives a
+ratio of 10.50 at tt and 9.87 at ff_cold, from the CI run at commit ce831cc;
+the array has not changed since. The stretch NF row is missed at ss_hot (5.19 dB
+against 4.6 dB), and the stretch row safe_input_edges at code 0.
 
 The imbalance row sees MOS mismatch and the drawn array's own asymmetry, not
 MIM unit mismatch. The kit models MIM process spread with one global
@@ -129,8 +141,9 @@ parameter and has no per-device MIM mismatch, so the two halves' units move
 together in every sample. The merged netlist also gives each group of
 parallel switch fingers one mismatch draw.
 
-The corner crossings, run outside CI on the same extracted array, are
-recorded in doc/crossings.rst.
+The corner crossings, run outside CI on the extracted array with the
+oscillator pair of 60 um (commit 873a33e), are recorded in doc/crossings.rst.
+They were not run again after the pair was widened.
 
 ## Input resistance
 
@@ -177,9 +190,9 @@ safe_dbm.
 
 | Corner | safe_dbm, code 0 | code 128 | code 255 |
 |---|---|---|---|
-| tt | -20.5 | -14.3 | -11.6 |
-| ss_hot | -20.2 | -12.2 | -9.4 |
-| ss_cold | -20.5 | -13.0 | -10.0 |
+| tt | -20.5 | -14.2 | -11.5 |
+| ss_hot | -20.1 | -12.2 | -9.4 |
+| ss_cold | -20.5 | -12.9 | -10.0 |
 | ff_cold | -20.8 | -16.2 | -13.7 |
 
 The project row safe_input holds safe_dbm at -18 dBm or more at code 128. The
@@ -188,10 +201,51 @@ maximum input of -20.8 dBm (code 0, ff_cold). Code 0, where the gain is
 highest, stays below -18 dBm at every corner, with the oscillator pair's
 drain-to-gate voltage reaching the limit first.
 
-The curves below come from `make main` (rx_ac and rx_noise at tt, on the
-extracted array of commit b5a99c7).
+The curves below come from `make main` (rx_ac, rx_noise and the model at tt,
+on the extracted array, at commit 838de04).
 
-![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png)
+![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png) ![tuning](doc/tuning_tt.png)
+
+## Self-test sequencer
+
+rtl/beatank_seq.sv is held in reset while bias_ok is low, TEST is low or EN
+is high. In test mode it latches code_pin as its start code, waits for the
+oscillator, and for every code up to 255 counts osc_clk over a window of
+the reference clock, checks the count and shifts out a 25-bit frame during
+the next code. PASS rises after a sweep in which every count was at least
+COUNT_MIN_ANY, at least 2 below the previous one, and inside
+COUNT_TOP_MIN at code 0 and COUNT_BOTTOM_MAX at code 255. Those two limits
+are the band edges moved inward by the largest test-mode offset that the
+selftest bench measured and by the counting error, so PASS implies a
+receive centre inside the band. The datasheet gives the tester procedure,
+the frame format and the derivation.
+
+The self-checking bench (tests/rtl/tb_beatank_seq.sv, around a behavioural
+oscillator in tests/rtl/beatank_osc_model.sv) and the reset test run in
+Icarus. flow/seq_flow.sh takes the sequencer through the kit's stock
+OpenROAD flow on sky130hd with slow and fast corners and a 5 % derate, and
+prints violations and slack from the routed result. In the selftest bench the
+whole sequencer runs in ngspice's d_cosim with short parameters
+(rtl/selftest_seq.sv), and owns the array's code in test mode.
+
+## Model
+
+beatank/model.py describes each tank node's admittance as the sum of the
+inductor's branch, the pads, the mixer load, the limiter, the input stage,
+the oscillator pair at its tail step and each bit's on or off branch of the
+array, with a term for each pair of bits that the extracted array couples.
+beatank/blocks.py simulates those blocks at the corner that signoff sets,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and runs the whole circuit at
+codes 0, 128 and 255 for fc_err_pct. From the admittances the model gives
+every code's centre, gain, rejection, noise figure and test-mode loop gain,
+and writes the 256-code table that the datasheet's tuning curve is drawn
+from.
+
+## Datasheet
+
+doc/datasheet.rst gives the pins, operating conditions, electrical
+characteristics over the corners, absolute maximum ratings, the tuning
+curve and the tester procedure.
 
 ## Tools
 
@@ -229,16 +283,12 @@ vdd are put in front of it for each run.
 
 ## Status
 
-The whole circuit is built as transistors, with a bench for every transistor
-row of the specification, and the tuning array is drawn, passes DRC and LVS
-(`signoff run signoff/tune_array.toml` ends SIGNOFF PASS, its planted layout
-fault included) and is simulated from its extraction in every bench of the
-whole circuit. Every binding transistor row is met at all four corners on the
-extracted array, with the least margin on NF at ss_hot and code 255
-(5.19 dB against 5.5 dB). The stretch NF row is missed at ss_hot (against
-4.6 dB), and the stretch row safe_input_edges at code 0. The Python model,
-the self-test sequencer beyond its window counter, the sequencer's flow, the
-planted circuit and logic faults and the datasheet are not built yet, and
-stand in signoff/pending. In the self-test bench the code pins drive the
-array directly, since the sequencer that will own the code in test mode is
-not built yet.
+The whole specification is built. The circuit is transistors, the tuning
+array is drawn and simulated from its extraction, the model, the sequencer
+with its benches and flow, the three planted faults of the whole circuit
+(bias start-up, oscillator tail step, sequencer decrease check) and the one
+of the array (a bottom-plate strap) are in, and `signoff run` ends SIGNOFF
+PASS on both configurations. signoff/pending holds no row of the
+specification. The stretch NF row is missed at ss_hot, and the stretch row
+safe_input_edges at code 0. Only the tuning array has a layout, so every other
+cell's figures come from its schematic.
