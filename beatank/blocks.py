@@ -348,14 +348,16 @@ def transistor_sweep():
     raise DataError(f"{RX_AC}: no 'ac lin' line")
 
 
+def check_sweep(path, table, expected, source):
+    if len(table.scale) != len(expected) or not np.allclose(table.scale, expected, rtol=1e-6, atol=0):
+        raise DataError(f"{path}: the frequencies are not the {len(expected)} points of {source} "
+                        f"({len(table.scale)} found)")
+
+
 def transistor_output(folder, code):
     """The whole circuit's rx_ac output at one code, checked against the bench's sweep."""
     path = transistor_folder(folder, code) / "rx_ac.txt"
-    table = wrdata.read(path, scale="frequency")
-    expected = transistor_sweep()
-    if len(table.scale) != len(expected) or not np.allclose(table.scale, expected, rtol=1e-6, atol=0):
-        raise DataError(f"{path}: the frequencies are not the {len(expected)} points of rx_ac.sp "
-                        f"({len(table.scale)} found)")
+    check_sweep(path, wrdata.read(path, scale="frequency"), transistor_sweep(), "rx_ac.sp")
     return path
 
 
@@ -409,10 +411,7 @@ def simulate(folder, header, netlist):
 def read_table(folder, key, names):
     path = Path(folder) / OUTPUTS[key]
     table = wrdata.read(path, names, scale="frequency")
-    expected = sweep()
-    if len(table.scale) != len(expected) or not np.allclose(table.scale, expected, rtol=1e-6, atol=0):
-        raise DataError(f"{path}: the frequencies are not the {len(expected)} points of the model's sweep "
-                        f"({len(table.scale)} found)")
+    check_sweep(path, table, sweep(), "the model's sweep")
     return table
 
 
