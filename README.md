@@ -159,12 +159,12 @@ against -18.3 dB for the 24 ohm bias. The 24 ohm bias would also take 1.8 mA
 less. The 1/(gm+gmb) values and the figures for the 24 ohm bias come from
 scratch ngspice runs on the schematic array, made while the input devices of
 commit 4002e32 were chosen and not kept in the project. The S11 of -12.3 dB
-is from the sign-off run below.
+is from the sign-off run at commit 838de04 (Results above).
 
 rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
 centre. It is taken from the pin voltage and the source's current, so it
 includes the choke and the pad capacitance on the pin. The figures are from
-the same sign-off run, on the extracted array.
+the sign-off run at commit 838de04, on transistors with the extracted array.
 
 | Corner | rin_ohm, code 0 | code 128 | code 255 | Worst S11, code 0 / 128 / 255 (dB) |
 |---|---|---|---|---|
@@ -186,7 +186,8 @@ voltage first reaches 1.98 V. An array switch that is on, and the limiter's
 input clamp, have their gates at vdd against a drain that their own channel
 holds at vss, so they read the supply plus a few tens of millivolts of ripple
 whatever the input. They are printed apart as on_switch_max_v and left out of
-safe_dbm.
+safe_dbm. The table is from p1db in the sign-off run at commit 838de04, on
+transistors with the extracted array.
 
 | Corner | safe_dbm, code 0 | code 128 | code 255 |
 |---|---|---|---|
