@@ -297,8 +297,10 @@ Absolute maximum ratings
      - -40 to 105 C
      -
 
-The tank swings far above the supply before the gain compresses, so the
-input ratings are set by device voltage, not by compression. safe_dbm is the
+The input ratings come from p1db in `signoff run signoff/beatank.toml` at
+commit 838de04, on transistors with the extracted array. The tank swings far
+above the supply before the gain compresses, so the input ratings are set by
+device voltage, not by compression. safe_dbm is the
 available power at which the largest probed terminal pair of a device on the
 tank or the input first reaches 1.98 V.
 

@@ -222,6 +222,12 @@ The bias stopped between receive and test mode.
 Sequencer
 ---------
 
+COUNT_TOP_MIN set from the offsets of the 60 um oscillator pair.
+  The first limit, 6602, came from a largest code 0 offset of +0.705 %. With
+  the pair widened to 150 um the sign-off run at commit 838de04 measured
+  +0.842 % at ss_cold, which the old limit no longer covered. Fix:
+  COUNT_TOP_MIN is 6611, derived again from the new offsets.
+
 The wrapper's output vector read one bit off in ngspice.
   The first selftest_seq declared dout one bit wider than its 27 fields, so a
   constant 0 took the MSB and every bridge node read its neighbour (start code
@@ -279,6 +285,13 @@ Model noise figure 0.012 dB above rx_noise at codes 128 and 255.
 
 Benches
 -------
+
+A dead bias gave bias_start no value instead of a miss.
+  With the start-up path open, every start-up measure failed and the deck
+  quit, so the planted fault read as an error, not as a missed startup row.
+  The segments were also only 6 us, under the 10 us limit. Fix: each segment
+  runs 12 us, a segment that never settles counts as its whole length, and
+  the bench lists the measures that may then fail.
 
 Source noise at 317 K instead of 290 K.
   An ngspice 45 resistor given the instance parameter temp=16.85 made noise as
