@@ -274,9 +274,8 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit b5a99c7 in a
-clean clone took 9 min 52 s, of which the whole circuit's spec check took
-499 s and the array's own checks 126 s in all.
+and its own wall time. On an 8-core machine its run at commit d9fb7e4 in a
+clean clone took 13 min 33 s and ended SIGNOFF PASS on both configurations.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
