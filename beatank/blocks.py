@@ -29,6 +29,8 @@ NOISE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
 ARRAY_CODES = ((0,) + tuple(1 << bit for bit in range(BITS))
                + tuple((1 << low) | (1 << high) for low, high in BIT_PAIRS) + CHECK_CODES)
 TRANSISTOR_CODES = (0, 128, 255)
+GAIN_STEPS = (0, 1, 2, 3)
+STEP_CODE = 128
 MODES = ("rx", "tm")
 
 # noise benches return each output to the supply through one of these, so that
@@ -88,6 +90,9 @@ class Blocks:
     gm_source: np.ndarray    # the same over the source emf
     reverse: np.ndarray      # pin voltage over a differential output voltage, source at rest
     lna_noise: np.ndarray    # differential short-circuit noise current, A^2/Hz
+    step_lna_rx: np.ndarray     # lna_rx at gain steps 1, 2 and 3
+    step_gm_pins: np.ndarray    # gm_pins at gain steps 1, 2 and 3
+    step_reverse: np.ndarray    # reverse at gain steps 1, 2 and 3
 
 
 # board fixture
@@ -191,7 +196,7 @@ def admittances(tag):
 
 
 def bias(tag, mode):
-    return (f"xbias_{tag} en_{mode} test_{mode} itail_{tag} vbcg_{tag} vbcas_{tag} rx_on_{tag} osc_on_{tag} "
+    return (f"xbias_{tag} en_{mode} test_{mode} itail_{tag} vbcg_{tag} vbcas_{tag} vbst_{tag} rx_on_{tag} osc_on_{tag} "
             f"bias_ok_{tag} vdd 0 bias")
 
 
@@ -248,44 +253,58 @@ def array_noise_deck(header, netlist):
                 header, netlist, "\n".join(body), "\n".join(control), modes=False)
 
 
+def step_tag(kind, step):
+    """Instance tag of the input stage at a gain step, full gain keeping the plain name."""
+    return kind if step == 0 else f"{kind}{step}"
+
+
 def lna_deck(header, netlist, parts):
     # the oscillator pair loads itail as in the circuit, its outputs held at the supply
-    def common(tag, mode, emf):
+    def common(tag, mode, emf, step=0):
+        steering = " ".join(f"{line}_{tag}" for line in ("s1", "s2", "s4", "d1", "d2", "d4"))
         return [
             bias(tag, mode),
-            f"xlna_{tag} rf_inp_{tag} rf_inn_{tag} out_p_{tag} out_n_{tag} vbcg_{tag} vbcas_{tag} 0 lna_cg",
+            f"xlna_{tag} rf_inp_{tag} rf_inn_{tag} out_p_{tag} out_n_{tag} vbcg_{tag} vbcas_{tag} vbst_{tag} "
+            f"{steering} vdd 0 lna_cg",
+            f"xgp_{tag} g0_{tag} g1_{tag} vdd 0 gainpins gain={step}",
+            f"xgd_{tag} g0_{tag} g1_{tag} rx_on_{tag} vbst_{tag} {steering} 0 gain_driver",
             f"xtail_{tag} vdd vdd itail_{tag} 0 0 osc_on_{tag} vdd 0 osc_pair",
             instance(f"xin_{tag}", "board_input", parts,
                      {"emf": emf, "rf_inp": f"rf_inp_{tag}", "rf_inn": f"rf_inn_{tag}", "vss": "0"}),
         ]
 
-    body = [
-        "* receive mode, driven from the source, outputs on the supply through the sense resistors",
-        *common("gm", "rx", "emf_gm"),
-        "vemf emf_gm 0 dc 0 ac 1",
-        f"rsense_p out_p_gm vdd {SENSE_OHMS:g} noisy=0",
-        f"rsense_n out_n_gm vdd {SENSE_OHMS:g} noisy=0",
-        "",
-        "* output admittance in receive and test mode, source at rest",
-        *common("rx", "rx", "0"), *drive("rx"),
-        *common("tm", "tm", "0"), *drive("tm"),
-    ]
-    names = [
-        "let sense_p = v(out_p_gm)", "let sense_n = v(out_n_gm)",
-        "let pin = v(rf_inp_gm)-v(rf_inn_gm)", "let emf = v(emf_gm)",
-        *admittances("rx"), *admittances("tm"),
-        "let pin_rx = v(rf_inp_rx)-v(rf_inn_rx)", "let out_rx = v(out_p_rx)-v(out_n_rx)",
-    ]
+    body, names = [], []
+    for step in GAIN_STEPS:
+        gm, rx = step_tag("gm", step), step_tag("rx", step)
+        body += [
+            f"* gain step {step}, driven from the source, outputs on the supply through the sense resistors",
+            *common(gm, "rx", f"emf_{gm}", step),
+            f"vemf_{gm} emf_{gm} 0 dc 0 ac 1",
+            f"rsense_p_{gm} out_p_{gm} vdd {SENSE_OHMS:g} noisy=0",
+            f"rsense_n_{gm} out_n_{gm} vdd {SENSE_OHMS:g} noisy=0",
+            "",
+            f"* gain step {step}, output admittance, source at rest",
+            *common(rx, "rx", "0", step), *drive(rx), "",
+        ]
+        names += [
+            f"let {step_tag('sense_p', step)} = v(out_p_{gm})", f"let {step_tag('sense_n', step)} = v(out_n_{gm})",
+            f"let {step_tag('pin', step)} = v(rf_inp_{gm})-v(rf_inn_{gm})", f"let {step_tag('emf', step)} = v(emf_{gm})",
+            *admittances(rx),
+            f"let {step_tag('pin_rx', step)} = v(rf_inp_{rx})-v(rf_inn_{rx})",
+            f"let {step_tag('out_rx', step)} = v(out_p_{rx})-v(out_n_{rx})",
+        ]
+    body += ["* output admittance in test mode, source at rest", *common("tm", "tm", "0"), *drive("tm")]
+    names += admittances("tm")
     start, stop, points = SWEEP
     control = "\n".join([
         ac_control(names, OUTPUTS["lna"]),
         "",
         "* the default sparse solver is kept, because KLU breaks .noise",
-        f"noise v(out_p_gm,out_n_gm) vemf lin {points} {start:g} {stop:g}",
+        f"noise v(out_p_gm,out_n_gm) vemf_gm lin {points} {start:g} {stop:g}",
         "setplot noise1",
         f"wrdata {OUTPUTS['lna_noise']} onoise_spectrum",
     ])
-    return deck("Beatank model: input stage transconductance, output admittance and noise",
+    return deck("Beatank model: input stage transconductance, output admittance and noise at each gain step",
                 header, netlist, "\n".join(body), control, {"board_input": parts["board_input"]})
 
 
@@ -322,21 +341,29 @@ def loads_deck(header, netlist, parts):
                 header, netlist, "\n".join(body), ac_control(names, OUTPUTS["loads"]), used)
 
 
-def transistor_deck(header, netlist, code):
-    """benches/rx_ac.sp at one code, with its includes made absolute."""
+def transistor_deck(header, netlist, code, step=0):
+    """benches/rx_ac.sp at one code and gain step, with its includes made absolute."""
     lines = RX_AC.read_text().splitlines()
     body = []
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
             line = f".include {ROOT / words[1]}"
+        if words[:2] == [".param", "gain=0"]:
+            continue
         body.append(line)
-    return "\n".join([f"Beatank model: whole circuit on transistors at code {code}",
-                      f".include {header}", f".include {netlist}", f".param code={code}", *body, ""])
+    return "\n".join([f"Beatank model: whole circuit on transistors at code {code}, gain step {step}",
+                      f".include {header}", f".include {netlist}", f".param code={code}", f".param gain={step}",
+                      *body, ""])
 
 
-def transistor_folder(folder, code):
-    return Path(folder) / f"rx_ac_code{code}"
+def transistor_runs():
+    """Code and gain step of every whole-circuit run: full gain at each transistor code, and each step at STEP_CODE."""
+    return [(code, 0) for code in TRANSISTOR_CODES] + [(STEP_CODE, step) for step in GAIN_STEPS[1:]]
+
+
+def transistor_folder(folder, code, step=0):
+    return Path(folder) / (f"rx_ac_code{code}" if step == 0 else f"rx_ac_code{code}_gain{step}")
 
 
 def transistor_sweep():
@@ -354,9 +381,9 @@ def check_sweep(path, table, expected, source):
                         f"({len(table.scale)} found)")
 
 
-def transistor_output(folder, code):
-    """The whole circuit's rx_ac output at one code, checked against the bench's sweep."""
-    path = transistor_folder(folder, code) / "rx_ac.txt"
+def transistor_output(folder, code, step=0):
+    """The whole circuit's rx_ac output at one code and gain step, checked against the bench's sweep."""
+    path = transistor_folder(folder, code, step) / "rx_ac.txt"
     check_sweep(path, wrdata.read(path, scale="frequency"), transistor_sweep(), "rx_ac.sp")
     return path
 
@@ -392,15 +419,15 @@ def simulate(folder, header, netlist):
     for name, text in decks.items():
         (folder / name).write_text(text)
         paths.append(folder / name)
-    for code in TRANSISTOR_CODES:
-        run_folder = transistor_folder(folder, code)
+    for code, step in transistor_runs():
+        run_folder = transistor_folder(folder, code, step)
         run_folder.mkdir(exist_ok=True)
-        (run_folder / "rx_ac.sp").write_text(transistor_deck(header, netlist, code))
+        (run_folder / "rx_ac.sp").write_text(transistor_deck(header, netlist, code, step))
         paths.append(run_folder / "rx_ac.sp")
 
     # stale outputs must not survive a failed run
-    for path in [folder / name for name in OUTPUTS.values()] + [transistor_folder(folder, c) / "rx_ac.txt"
-                                                                for c in TRANSISTOR_CODES]:
+    for path in [folder / name for name in OUTPUTS.values()] + [transistor_folder(folder, code, step) / "rx_ac.txt"
+                                                                for code, step in transistor_runs()]:
         path.unlink(missing_ok=True)
     for path in paths:
         run_ngspice(path)
@@ -427,13 +454,31 @@ def noise_current(table, load):
     return spectrum ** 2 * np.abs(1 / SENSE_OHMS + load) ** 2
 
 
+def input_stage(lna, step):
+    """Output admittance, transconductances and reverse transfer of the input stage at one gain step."""
+    def column(name):
+        return lna.complex(step_tag(name, step))
+
+    # norton current of each output from its sense resistor and its own admittance
+    lna_rx = sides(lna, step_tag("rx", step))
+    sense = np.array([column("sense_p"), column("sense_n")])
+    short = sense * (1 / SENSE_OHMS + lna_rx)
+    pin, emf = column("pin"), column("emf")
+    if np.any(pin == 0) or np.any(emf == 0):
+        raise DataError(f"{lna.path}: the pin or source voltage is zero at some frequency (gain step {step})")
+    return {"lna_rx": lna_rx, "gm_pins": short / pin, "gm_source": short / emf,
+            "reverse": column("pin_rx") / column("out_rx")}
+
+
 def read(folder):
     folder = Path(folder)
     tags = [f"c{code}" for code in ARRAY_CODES]
     array = read_table(folder, "array", [f"y{side}_{tag}" for tag in tags for side in SIDES])
 
-    lna = read_table(folder, "lna", ["sense_p", "sense_n", "pin", "emf", "pin_rx", "out_rx"]
-                     + [f"y{side}_{mode}" for mode in MODES for side in SIDES])
+    lna = read_table(folder, "lna", [step_tag(name, step) for step in GAIN_STEPS
+                                     for name in ("sense_p", "sense_n", "pin", "emf", "pin_rx", "out_rx")]
+                     + [f"y{side}_{step_tag('rx', step)}" for step in GAIN_STEPS for side in SIDES]
+                     + [f"y{side}_tm" for side in SIDES])
     noise = read_table(folder, "lna_noise", ["onoise_spectrum"])
 
     pair_tags = [f"{mode}{code}" for mode in MODES for code in TAIL_CODES]
@@ -442,13 +487,8 @@ def read(folder):
     load_tags = ["limrx", "limtm", "ind", "pad", "mix"]
     loads = read_table(folder, "loads", [f"y{side}_{tag}" for tag in load_tags for side in SIDES])
 
-    # norton current of each lna output from its sense resistor and its own admittance
-    lna_rx = sides(lna, "rx")
-    sense = np.array([lna.complex("sense_p"), lna.complex("sense_n")])
-    short = sense * (1 / SENSE_OHMS + lna_rx)
-    pin, emf = lna.complex("pin"), lna.complex("emf")
-    if np.any(pin == 0) or np.any(emf == 0):
-        raise DataError(f"{lna.path}: the pin or source voltage is zero at some frequency")
+    steps = [input_stage(lna, step) for step in GAIN_STEPS]
+    lna_rx = steps[0]["lna_rx"]
     mean = 0.5 * (lna_rx[0] + lna_rx[1])
 
     array_noise = []
@@ -472,9 +512,12 @@ def read(folder):
         array_bit=np.array([sides(array, f"c{1 << bit}") for bit in range(BITS)]),
         array_pair=np.array([sides(array, f"c{(1 << low) | (1 << high)}") for low, high in BIT_PAIRS]),
         array_check=np.array([sides(array, f"c{code}") for code in CHECK_CODES]),
-        gm_pins=short / pin,
-        gm_source=short / emf,
-        reverse=lna.complex("pin_rx") / lna.complex("out_rx"),
+        gm_pins=steps[0]["gm_pins"],
+        gm_source=steps[0]["gm_source"],
+        reverse=steps[0]["reverse"],
         lna_noise=noise_current(noise, mean),
+        step_lna_rx=np.array([step["lna_rx"] for step in steps[1:]]),
+        step_gm_pins=np.array([step["gm_pins"] for step in steps[1:]]),
+        step_reverse=np.array([step["reverse"] for step in steps[1:]]),
         array_noise=np.array(array_noise),
     )

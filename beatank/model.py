@@ -81,6 +81,9 @@ class Tank:
         self.gm_source = curve(data.gm_source)
         self.reverse = curve(data.reverse)
         self.lna_noise = curve(data.lna_noise)
+        self.step_lna_rx = curve(data.step_lna_rx)
+        self.step_gm_pins = curve(data.step_gm_pins)
+        self.step_reverse = curve(data.step_reverse)
         self.array_noise_off = curve(data.array_noise[0])
         self.array_noise_step = curve(data.array_noise[1:] - data.array_noise[0])
 
@@ -95,8 +98,11 @@ class Tank:
     def receive_loads(self, code, f):
         return self.inductor(f) + self.pads(f) + self.mixer(f) + self.limiter_rx(f) + self.pair_rx(f)[tail_step(code)]
 
-    def receive(self, code, f):
-        return self.receive_loads(code, f) + self.array(code, f) + self.lna_rx(f)
+    def lna(self, f, step=0):
+        return self.lna_rx(f) if step == 0 else self.step_lna_rx(f)[step - 1]
+
+    def receive(self, code, f, step=0):
+        return self.receive_loads(code, f) + self.array(code, f) + self.lna(f, step)
 
     def array_noise(self, code, f):
         return self.array_noise_off(f) + np.tensordot(bits(code), self.array_noise_step(f), axes=1)
@@ -109,25 +115,26 @@ class Tank:
 
     # receive figures
 
-    def gain(self, code, f):
+    def gain(self, code, f, step=0):
         f = np.atleast_1d(np.asarray(f, dtype=float))
-        load = self.receive(code, f)
-        gm = self.gm_pins(f)
+        load = self.receive(code, f, step)
+        gm = self.gm_pins(f) if step == 0 else self.step_gm_pins(f)[step - 1]
+        reverse = self.reverse(f) if step == 0 else self.step_reverse(f)[step - 1]
         forward = gm[0] / load[0] - gm[1] / load[1]
-        return forward / (1 + self.reverse(f) * forward)
+        return forward / (1 + reverse * forward)
 
-    def gain_db(self, code, f):
-        return db20(self.gain(code, f))
+    def gain_db(self, code, f, step=0):
+        return db20(self.gain(code, f, step))
 
-    def centre(self, code):
+    def centre(self, code, step=0):
         """Frequency and height of the gain peak, refined between grid points."""
-        curve = self.gain_db(code, self.grid)
+        curve = self.gain_db(code, self.grid, step)
         index = int(np.argmax(curve))
         if index == 0 or index == len(self.grid) - 1:
             raise MeasureError(f"code {code}: the gain peak lies on the edge of the model's band "
                                f"({self.grid[index] / 1e6:.6g} MHz)")
         low, high = self.grid[index - 1], self.grid[index + 1]
-        result = minimize_scalar(lambda f: -self.gain_db(code, f)[0], bounds=(low, high), method="bounded",
+        result = minimize_scalar(lambda f: -self.gain_db(code, f, step)[0], bounds=(low, high), method="bounded",
                                  options={"xatol": 1e-8 * high})
         return float(result.x), float(-result.fun)
 
@@ -193,6 +200,7 @@ class Tank:
                 "nf_db": 10 * np.log10(self.noise_factor(code, centre)[0]),
                 "loop_gain": loop,
                 "f_test_mhz": resonance / 1e6,
+                **{f"gain_g{step}_db": self.centre(code, step)[1] for step in blocks.GAIN_STEPS[1:]},
             })
         for row, lower in zip(rows, rows[1:]):
             row["step_pct"] = (row["fc_mhz"] - lower["fc_mhz"]) / row["fc_mhz"] * 100
@@ -249,7 +257,18 @@ def monotonic(centres):
     return int(bool(np.all(np.diff(np.asarray(centres, dtype=float)) < 0)))
 
 
-def summary(tank, rows, transistor, data):
+def step_gains(rows, code):
+    """Each gain step's loss from full gain at one code, in dB, step 1 first."""
+    row = rows[code]
+    return np.array([row["gain_db"] - row[f"gain_g{step}_db"] for step in blocks.GAIN_STEPS[1:]])
+
+
+def step_error_db(model_steps, transistor_steps):
+    """Worst gap between the model's steps and the transistors' at the same code."""
+    return float(np.max(np.abs(np.asarray(model_steps) - np.asarray(transistor_steps))))
+
+
+def summary(tank, rows, transistor, data, transistor_steps=None):
     centres = [row["fc_mhz"] * 1e6 for row in rows]
     peaks = [row["gain_db"] for row in rows]
     model = {code: rows[code]["fc_mhz"] for code in transistor}
@@ -282,6 +301,18 @@ def summary(tank, rows, transistor, data):
         "test_offset_max_pct": max(abs(row["f_test_mhz"] / row["fc_mhz"] - 1) * 100 for row in rows),
         "array_sum_err_pct": array_sum_error_pct(tank, data),
     })
+
+    # gain steps against 6.02 dB a step, and against the transistors at STEP_CODE
+    ideal = 20 * np.log10(2) * np.array(blocks.GAIN_STEPS[1:])
+    gaps = [np.max(np.abs(step_gains(rows, code) - ideal)) for code in CODES]
+    figures["step_gap_db"], figures["step_gap_code"] = most(gaps)
+    model_steps = step_gains(rows, blocks.STEP_CODE)
+    for step, loss in zip(blocks.GAIN_STEPS[1:], model_steps):
+        figures[f"step{step}_db"] = loss
+    if transistor_steps is not None:
+        figures["step_err_db"] = step_error_db(model_steps, transistor_steps)
+        for step, loss in zip(blocks.GAIN_STEPS[1:], transistor_steps):
+            figures[f"step{step}_transistor_db"] = loss
     return figures
 
 
@@ -304,7 +335,8 @@ def commit():
 
 
 def write_table(path, rows, corner, temperature_c):
-    columns = ["code", "fc_mhz", "gain_db", "rej20_db", "nf_db", "loop_gain", "f_test_mhz", "step_pct"]
+    columns = ["code", "fc_mhz", "gain_db", "rej20_db", "nf_db", "loop_gain", "f_test_mhz", "step_pct",
+               *(f"gain_g{step}_db" for step in blocks.GAIN_STEPS[1:])]
     with open(path, "w", newline="") as handle:
         handle.write(f"# beatank.model at corner {corner} ({temperature_c:g} C), commit {commit()}, "
                      f"block simulations in {Path(path).parent}\n")
@@ -319,9 +351,12 @@ def evaluate(folder, corner, temperature_c):
     data = blocks.read(folder)
     tank = Tank(data, temperature_c)
     rows = tank.table()
-    transistor = {code: rx_ac.figures(blocks.transistor_output(folder, code))["fc_mhz"]
-                  for code in blocks.TRANSISTOR_CODES}
-    figures = summary(tank, rows, transistor, data)
+    runs = {(code, step): rx_ac.figures(blocks.transistor_output(folder, code, step))
+            for code, step in blocks.transistor_runs()}
+    transistor = {code: runs[code, 0]["fc_mhz"] for code in blocks.TRANSISTOR_CODES}
+    full = runs[blocks.STEP_CODE, 0]["gain_db"]
+    transistor_steps = [full - runs[blocks.STEP_CODE, step]["gain_db"] for step in blocks.GAIN_STEPS[1:]]
+    figures = summary(tank, rows, transistor, data, transistor_steps)
     write_table(folder / CSV_NAME, rows, corner, temperature_c)
     return figures
 

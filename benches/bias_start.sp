@@ -1,6 +1,7 @@
 Beatank bias start-up: supply ramp, en and test edges
 .include cells/bias.spice
 .include cells/lna_cg.spice
+.include cells/gain_driver.spice
 .include cells/osc_pair.spice
 
 * trapezoidal integration rings on the 1 ns pin edges and fakes overshoot above vdd
@@ -16,11 +17,13 @@ ren en_src en 1k
 vtest test_src 0 pwl(0 0 27u 0 27.001u {vdd})
 rtest test_src test 1k
 
-xbias en test itail vbcg vbcas rx_on osc_on bias_ok vdd 0 bias
+xbias en test itail vbcg vbcas vbst rx_on osc_on bias_ok vdd 0 bias
 
 * loads: the input stage with its decoupling, its sources on the choke
-* resistance and its drains at vdd, and the oscillator pair's tail mirror
-xlna rfp rfn vdd vdd vbcg vbcas 0 lna_cg
+* resistance and its drains at vdd, the gain driver at full gain, and the
+* oscillator pair's tail mirror
+xlna rfp rfn vdd vdd vbcg vbcas vbst s1 s2 s4 d1 d2 d4 vdd 0 lna_cg
+xgain 0 0 rx_on vbst s1 s2 s4 d1 d2 d4 0 gain_driver
 rchp rfp 0 2
 rchn rfn 0 2
 vtail itail tail_in 0
@@ -32,13 +35,15 @@ crx rx_on 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vbcg) v(vbcas) v(bias_ok) i(vtail) i(vsup)
+save v(vdd) v(vbcg) v(vbcas) v(vbst) v(bias_ok) i(vtail) i(vsup)
 tran 10n 39u 0 10n
 
 * settled values, taken just before the next edge
 meas tran vdd_f find v(vdd) at=12.9u
 meas tran vbcg_rx1 find v(vbcg) at=12.9u
 meas tran vbcg_rx2 find v(vbcg) at=25.9u
+meas tran vbst_rx1 find v(vbst) at=12.9u
+meas tran vbst_rx2 find v(vbst) at=25.9u
 meas tran vbcas_rx find v(vbcas) at=12.9u
 meas tran vbcas_test find v(vbcas) at=38.9u
 meas tran itail_test find i(vtail) at=38.9u
@@ -49,8 +54,11 @@ meas tran ok1 find v(bias_ok) at=12.9u
 meas tran ok2 find v(bias_ok) at=25.9u
 meas tran ok3 find v(bias_ok) at=38.9u
 let half = 0.5*vdd_f
-let err1 = abs(v(vbcg)/vbcg_rx1 - 1)
-let err2 = abs(v(vbcg)/vbcg_rx2 - 1)
+
+* receive mode has settled once both the input and the steering bias have
+define larger(a, b) (a+b+abs(a-b))/2
+let err1 = larger(abs(v(vbcg)/vbcg_rx1 - 1), abs(v(vbst)/vbst_rx1 - 1))
+let err2 = larger(abs(v(vbcg)/vbcg_rx2 - 1), abs(v(vbst)/vbst_rx2 - 1))
 let err3 = abs(i(vtail)/itail_test - 1)
 
 * a failed measure keeps its old value, so every result starts at -1
@@ -97,6 +105,7 @@ echo "start_en_us = $&start_en"
 echo "start_test_us = $&start_test"
 echo "start_us = $&start_all"
 echo "vbcg_v = $&vbcg_rx1"
+echo "vbst_v = $&vbst_rx1"
 echo "vbcas_rx_v = $&vbcas_rx"
 echo "vbcas_test_v = $&vbcas_test"
 echo "itail_ua = $&itail_ua"

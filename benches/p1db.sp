@@ -2,6 +2,7 @@ Beatank input 1 dB compression and device voltages at the code centre, one stepp
 .include cells/beatank.spice
 .include benches/board.spice
 .include benches/pins.spice
+.param gain=0
 .param ftone=250meg
 
 * available power steps of -40 -24 -21 -19 -17 -15 -13 -11 -9 -6 -3 0 dBm, 100 ns each after the first
@@ -20,8 +21,9 @@ vtest tests 0 0
 rtest tests test 1k
 
 xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 osc_clk bias_ok vdd 0 beatank
+xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
+xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
 
 .control

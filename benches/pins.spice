@@ -24,3 +24,11 @@ XMN y osc_clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 
 XMP y osc_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw osc_clk vss 10f
 .ends clkload
+
+* gain pins from the tester, 1 kohm source, levels that follow the supply
+.subckt gainpins g0 g1 vdd vss gain=0
+E0 s0 vss vdd vss {floor(gain/1)%2}
+E1 s1 vss vdd vss {floor(gain/2)%2}
+R0 s0 g0 1k
+R1 s1 g1 1k
+.ends gainpins

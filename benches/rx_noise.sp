@@ -2,6 +2,7 @@ Beatank noise figure at the receive centre of one code
 .include cells/beatank.spice
 .include benches/board.spice
 .include benches/pins.spice
+.param gain=0
 
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -11,8 +12,9 @@ rtest tests test 1k
 vs emf 0 dc 0 ac 1
 
 xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 osc_clk bias_ok vdd 0 beatank
+xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
+xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
 
 * the default sparse solver is kept, because KLU breaks .noise

@@ -2,6 +2,7 @@ Beatank whole receive path from power-up, tone at the code 128 centre
 .include cells/beatank.spice
 .include benches/board.spice
 .include benches/pins.spice
+.param gain=0
 .param ftone=250meg rxcode=128 powered=1
 
 * supply ramp, then enable, then a -40 dBm tone (6.32 mV peak emf into 50 ohm)
@@ -14,8 +15,9 @@ rtest tests test 1k
 vs emf 0 dc 0 ac 1 sin(0 6.325m {ftone})
 
 xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 osc_clk bias_ok vdd 0 beatank
+xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={rxcode}
+xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
 
 .control

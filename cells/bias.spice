@@ -1,4 +1,4 @@
-.subckt bias en test itail vbcg vbcas rx_on osc_on bias_ok vdd vss
+.subckt bias en test itail vbcg vbcas vbst rx_on osc_on bias_ok vdd vss
 
 * mode decode
 XMN1 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum logic
@@ -54,8 +54,21 @@ XMP21 vbp_osc osc_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 
 * lna reference
 XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 2.8 ma in each 384-finger input device, trimmed for s11 at ff_cold
-XMN22 vbcg vbcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; four fingers of the input device
+* The reference's drain is held where the input devices' drains sit, under a
+* copy of a steering unit, so that their current does not follow the drain
+* voltage through barrier lowering.
+XMN29 vbcg vbst vbcg_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a twelfth of a steering unit, at its current density
+XMN22 vbcg_d vbcg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; four fingers of the input device
 XMN23 vbcg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 5.6 pf
+
+* steering on-level
+* vbst sits one steering vgs above the drop across xr5, which places the input
+* devices' drains near 0.25 v, so that the steering units keep vdsat and margin
+* below the cascode's source at ss_hot.
+XMP29 vbst vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; same current as mp22
+XMN30 vbst vbst zst vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a twelfth of a steering unit
+XR5 zst vss vss sky130_fd_pr__res_high_po w=1.41 l=30 ; drain level of the input devices
+XMN31 vbst enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 5 pf
 
 * cascode gates, at vdd in both modes
 * A level below vdd would leave the common-gate drains near 0.35 V, and the

@@ -203,6 +203,14 @@ def test_command_on_ideal_tank(tmp_path):
         cases.MODEL_PAIR_G[0] / (1 / cases.MODEL_R + cases.MODEL_TEST_G), rel=1e-6)
     assert figures["loop_gain_min_code"] == 0
 
+    # the steps follow the simulated current fractions, and the transistor runs agree
+    for step, fraction in enumerate(cases.MODEL_STEP_FRACTIONS, 1):
+        assert figures[f"step{step}_db"] == pytest.approx(-20 * math.log10(fraction), abs=1e-4)
+    assert figures["step_err_db"] < 0.01
+    assert figures["step_gap_db"] == pytest.approx(
+        max(abs(-20 * math.log10(fraction) - 20 * math.log10(2) * step)
+            for step, fraction in enumerate(cases.MODEL_STEP_FRACTIONS, 1)), abs=1e-4)
+
     lines = (folder / model.CSV_NAME).read_text().splitlines()
     assert lines[0].startswith("# beatank.model at corner tt")
     assert lines[1].split(",")[:3] == ["code", "fc_mhz", "gain_db"]
@@ -228,7 +236,7 @@ def break_file(path, how):
 
 
 @pytest.mark.parametrize("name", ["array.txt", "lna.txt", "lna_noise.txt", "array_noise_c64.txt", "pair.txt",
-                                  "loads.txt", "rx_ac_code128/rx_ac.txt"])
+                                  "loads.txt", "rx_ac_code128/rx_ac.txt", "rx_ac_code128_gain3/rx_ac.txt"])
 @pytest.mark.parametrize("how", ["missing", "truncated", "rows lost", "garbled", "empty"])
 def test_broken_block_output_fails_the_command(tmp_path, capsys, name, how):
     folder = copy_case(tmp_path)

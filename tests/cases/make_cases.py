@@ -87,6 +87,8 @@ MODEL_BIT_PAIRS = [(low, high) for low in range(8) for high in range(low + 1, 8)
 MODEL_NOISE_CODES = [0] + [1 << bit for bit in range(8)]
 MODEL_ARRAY_CODES = MODEL_NOISE_CODES + [(1 << low) | (1 << high) for low, high in MODEL_BIT_PAIRS] + [127, 255]
 MODEL_RX_SWEEP = np.linspace(100e6, 800e6, 701)
+# current reaching the tank at gain steps 1 to 3, a little off the ideal halves
+MODEL_STEP_FRACTIONS = (0.49, 0.245, 0.12)
 
 
 def model_blocks(frequency=MODEL_SWEEP):
@@ -122,6 +124,10 @@ def model_blocks(frequency=MODEL_SWEEP):
         "gm_source": both(MODEL_GM * MODEL_PIN_RATIO + 0 * omega) * np.array([[1], [-1]]),
         "reverse": 0 * omega,
         "lna_noise": np.full(frequency.size, MODEL_LNA_NOISE),
+        "step_lna_rx": np.array([lna_rx] * 3),
+        "step_gm_pins": np.array([fraction * both(MODEL_GM + 0 * omega) * np.array([[1], [-1]])
+                                  for fraction in MODEL_STEP_FRACTIONS]),
+        "step_reverse": np.array([0 * omega] * 3),
     }
 
 
@@ -159,12 +165,15 @@ def write_model_case(folder):
     lna_rx = data["lna_rx"]
     emf = np.ones(frequency.size, dtype=complex)
     pin = MODEL_PIN_RATIO * emf
-    sense = data["gm_pins"] * pin / (1 / MODEL_SENSE + lna_rx)
-    write(folder / "lna.txt", "frequency", frequency, {
-        "sense_p": sense[0], "sense_n": sense[1], "pin": pin, "emf": emf,
-        **sides("rx", lna_rx), **sides("tm", data["lna_tm"]),
-        "pin_rx": 0 * emf, "out_rx": 2 * emf,
-    })
+    columns = {}
+    for step, fraction in enumerate((1.0,) + MODEL_STEP_FRACTIONS):
+        def name(base):
+            return base if step == 0 else f"{base}{step}"
+
+        sense = fraction * data["gm_pins"] * pin / (1 / MODEL_SENSE + lna_rx)
+        columns.update({name("sense_p"): sense[0], name("sense_n"): sense[1], name("pin"): pin, name("emf"): emf,
+                        **sides(name("rx"), lna_rx), name("pin_rx"): 0 * emf, name("out_rx"): 2 * emf})
+    write(folder / "lna.txt", "frequency", frequency, {**columns, **sides("tm", data["lna_tm"])})
     spectrum = np.sqrt(MODEL_LNA_NOISE) / np.abs(1 / MODEL_SENSE + lna_rx.mean(axis=0))
     write(folder / "lna_noise.txt", "frequency", frequency, {"onoise_spectrum": spectrum})
 
@@ -182,11 +191,13 @@ def write_model_case(folder):
     # the whole circuit as rx_ac.sp writes it, with the same tank
     emf = np.ones(MODEL_RX_SWEEP.size, dtype=complex)
     pin = MODEL_PIN_RATIO * emf
-    for code in (0, 128, 255):
-        run = folder / f"rx_ac_code{code}"
+    runs = [(code, 1.0, f"rx_ac_code{code}") for code in (0, 128, 255)]
+    runs += [(128, fraction, f"rx_ac_code128_gain{step}") for step, fraction in enumerate(MODEL_STEP_FRACTIONS, 1)]
+    for code, fraction, name in runs:
+        run = folder / name
         run.mkdir(exist_ok=True)
         write(run / "rx_ac.txt", "frequency", MODEL_RX_SWEEP, {
-            "out": 2 * MODEL_GM * pin / model_receive(code, MODEL_RX_SWEEP),
+            "out": fraction * 2 * MODEL_GM * pin / model_receive(code, MODEL_RX_SWEEP),
             "pin": pin,
             "term": emf / 3,
             "emf": emf,
