@@ -3,11 +3,13 @@
 module beatank_seq #(
     parameter int STARTUP          = 128,
     parameter int SETTLE           = 32,
-    parameter int WINDOW           = 512,
-    parameter int COUNT_MIN_ANY    = 1920,
-    // 512 and 200 MHz moved inward by the test-mode offset and the count error
-    parameter int COUNT_TOP_MIN    = 6611,
-    parameter int COUNT_BOTTOM_MAX = 2558
+    // the least code step is about 6 counts, 2 of which the count error can take
+    parameter int WINDOW           = 1024,
+    // 150 MHz, then 512 and 200 MHz moved inward by the test-mode offset and
+    // the count error
+    parameter int COUNT_MIN_ANY    = 3840,
+    parameter int COUNT_TOP_MIN    = 13220,
+    parameter int COUNT_BOTTOM_MAX = 5118
 ) (
     input  logic       ref_clk,
     input  logic       test,

@@ -6,10 +6,10 @@
 module selftest_seq #(
     parameter int STARTUP          = 128,
     parameter int SETTLE           = 32,
-    parameter int WINDOW           = 512,
-    parameter int COUNT_MIN_ANY    = 1920,
-    parameter int COUNT_TOP_MIN    = 6611,
-    parameter int COUNT_BOTTOM_MAX = 2558
+    parameter int WINDOW           = 1024,
+    parameter int COUNT_MIN_ANY    = 3840,
+    parameter int COUNT_TOP_MIN    = 13220,
+    parameter int COUNT_BOTTOM_MAX = 5118
 ) (
     input  logic [12:0] din,
     output logic [26:0] dout

@@ -38,7 +38,7 @@ module beatank_osc_model (
     endfunction
 
     // tank frequency that gives exactly this count over the window
-    function automatic real mhz_for_count(input int count, input realtime window_ns);
+    function automatic real mhz_for_count(input real count, input realtime window_ns);
         return 4.0 * count / (window_ns * 1.0e-3);
     endfunction
 
@@ -80,14 +80,36 @@ module beatank_osc_model (
         half      = running ? 2000.0 / frequency : 10.0;
     end
 
+    // A realignment drops osc_clk at once and gives the next rising edge
+    // exactly the delay asked for, so a testbench can set the phase of a
+    // window against osc_clk.
+    bit      realign_pending = 1'b0;
+    realtime realign_delay;
+
     initial begin
         osc_clk = 1'b0;
-        forever begin
-            #(half) osc_clk = running & ~osc_clk;
+        forever begin : edge_step
+            if (realign_pending) begin
+                realign_pending = 1'b0;
+                osc_clk = 1'b0;
+                #(realign_delay) osc_clk = running;
+            end else begin
+                #(half) osc_clk = running & ~osc_clk;
+            end
             if (!running) begin
                 @(posedge running);
             end
         end
     end
+
+    task automatic realign(input realtime delay);
+        realign_delay   = delay;
+        realign_pending = 1'b1;
+        disable edge_step;
+    endtask
+
+    function automatic realtime period();
+        return 2.0 * half;
+    endfunction
 
 endmodule

@@ -7,10 +7,10 @@ module seq_harness #(
     parameter bit WRAPPED          = 1'b0,
     parameter int STARTUP          = 128,
     parameter int SETTLE           = 32,
-    parameter int WINDOW           = 512,
-    parameter int COUNT_MIN_ANY    = 1920,
-    parameter int COUNT_TOP_MIN    = 6656,
-    parameter int COUNT_BOTTOM_MAX = 2520
+    parameter int WINDOW           = 1024,
+    parameter int COUNT_MIN_ANY    = 3840,
+    parameter int COUNT_TOP_MIN    = 13220,
+    parameter int COUNT_BOTTOM_MAX = 5118
 ) (
     input logic ref_clk
 );
@@ -34,6 +34,7 @@ module seq_harness #(
     logic [15:0] first_count;
     logic [7:0] model_code;
     logic       osc_on;
+    logic       window_open;
 
     assign osc_on     = test & ~en & bias_ok;
     assign model_code = (code | stuck_high) & ~stuck_low;
@@ -69,6 +70,7 @@ module seq_harness #(
         );
 
         assign {pass, sdo, code, first_valid, first_count} = dout;
+        assign window_open = wrapper.seq.counter.window;
 
         initial begin
             startup          = wrapper.seq.STARTUP;
@@ -94,6 +96,7 @@ module seq_harness #(
 
         assign first_valid = 1'b0;
         assign first_count = '0;
+        assign window_open = seq.counter.window;
 
         initial begin
             startup          = seq.STARTUP;
@@ -221,12 +224,28 @@ module seq_harness #(
         osc.forced_mhz[tuning_code] = osc.mhz_for_count(count, window_ns());
     endtask
 
-    task automatic force_count(input int tuning_code, input int count);
+    task automatic force_count(input int tuning_code, input real count);
         osc.forced_mhz[tuning_code] = osc.mhz_for_count(count, window_ns());
     endtask
 
     function automatic int law_count(input int tuning_code);
         return $rtoi(osc.window_count(tuning_code, window_ns()) + 0.5);
+    endfunction
+
+    // A window counts floor(x) + 1 edges of a code whose true count is x
+    // when the first osc_clk edge comes within frac(x) of a period after the
+    // window opens, and floor(x) edges otherwise.
+    task automatic phase_window(input int sent_code, input real fraction);
+        do begin
+            @(posedge window_open);
+        end while (code != sent_code);
+        osc.realign(fraction * osc.period());
+    endtask
+
+    function automatic bit whole(input real value);
+        real distance;
+        distance = value - $rtoi(value + 0.5);
+        return distance < 1.0e-6 && distance > -1.0e-6;
     endfunction
 
     task automatic start_sweep(input int start_code);
@@ -262,7 +281,7 @@ module seq_harness #(
         for (i = 0; i < frame_total && failures - failures_before < 8; i++) begin
             tuning_code = tuned_code(start_code + i);
             expected = osc.window_count(tuning_code, window_ns());
-            exact = tuning_code >= osc.dead_from || osc.forced_mhz[tuning_code] > 0.0;
+            exact = tuning_code >= osc.dead_from || (osc.forced_mhz[tuning_code] > 0.0 && whole(expected));
             if (frame_code[i] != start_code + i) begin
                 fail($sformatf("frame %0d carries code %0d, expected %0d", i, frame_code[i], start_code + i));
             end else if (exact && frame_count[i] != $rtoi(expected + 0.5)) begin

@@ -59,7 +59,11 @@ module tb_beatank_seq;
         production.en = 1'b0;
     endtask
 
-    int step_count;
+    int  step_count;
+    real least_step;
+    real step_fraction;
+    real upper_count;
+    real lower_count;
 
     initial begin
         // power-up with TEST high and bias_ok low from time zero
@@ -119,6 +123,30 @@ module tb_beatank_seq;
         production.force_count(252, step_count - 2);
         production.sweep(248, 1'b1, 1'b1);
 
+        // The model's least step, 3.05 counts at WINDOW = 512 (ff_cold, code
+        // 254 to 255), under the phases that read the fall smallest: code 254
+        // counted low and code 255 high.
+        production.begin_case("least step with the worst window phase");
+        least_step = 3.05 * production.window / 512.0;
+        step_fraction = least_step - $floor(least_step);
+        upper_count = $floor(production.osc.window_count(254, production.window_ns()))
+                    + (1.0 + step_fraction) / 2.0;
+        lower_count = upper_count - least_step;
+        production.force_count(254, upper_count);
+        production.force_count(255, lower_count);
+        fork
+            production.phase_window(254, 0.5 + (upper_count - $floor(upper_count)) / 2.0);
+            production.phase_window(255, (lower_count - $floor(lower_count)) / 2.0);
+        join_none
+        production.sweep(248, 1'b1, 1'b1);
+        disable fork;
+        if (production.frame_count[6] != $floor(upper_count)
+            || production.frame_count[7] != $floor(lower_count) + 1) begin
+            production.fail($sformatf("codes 254 and 255 counted %0d and %0d, expected %0d and %0d",
+                                      production.frame_count[6], production.frame_count[7],
+                                      $rtoi($floor(upper_count)), $rtoi($floor(lower_count)) + 1));
+        end
+
         // band edges, just outside and just inside
         production.begin_case("code 0 one count under COUNT_TOP_MIN");
         production.pin_count(0, production.count_top_min - 1);
@@ -160,7 +188,7 @@ module tb_beatank_seq;
         $finish;
     end
 
-    // the whole run is about 70 ms of simulated time
+    // the whole run is about 134 ms of simulated time
     initial begin
         #500ms;
         $display("error: the testbench did not reach its end");
