@@ -124,8 +124,8 @@ module tb_beatank_seq;
         production.sweep(248, 1'b1, 1'b1);
 
         // The model's least step, 3.05 counts at WINDOW = 512 (ff_cold, code
-        // 254 to 255), under the phases that read the fall smallest: code 254
-        // counted low and code 255 high.
+        // 254 to 255), with the window phases that count code 254 low and
+        // code 255 high, which reads the smallest fall.
         production.begin_case("least step with the worst window phase");
         least_step = 3.05 * production.window / 512.0;
         step_fraction = least_step - $floor(least_step);
