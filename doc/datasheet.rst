@@ -249,9 +249,12 @@ The count error is taken with the short sequencer parameters of the bench
 resolution. The offset of the oscillation itself is given under Guard bands.
 The imbalance row sees MOS mismatch and the drawn array's asymmetry only.
 
-The sequencer's routed layout, from the same run (the kit's stock OpenROAD
-flow on sky130hd, flow/seq_flow.sh, slow and fast corners each timed alone
-with a 5 % derate and parasitics extracted from the routed wires):
+The sequencer's routed layout comes from seq_flow run alone with
+`signoff sim` at commit a327917 and NUM_CORES = 1, which is not a whole
+sign-off run. The flow
+is the kit's stock OpenROAD flow on sky130hd (flow/seq_flow.sh), with the
+slow and fast corners each timed alone with a 5 % derate and parasitics
+extracted from the routed wires.
 
 .. list-table::
    :header-rows: 1
@@ -264,14 +267,20 @@ with a 5 % derate and parasitics extracted from the routed wires):
      - 0
      - 0
    * - Worst setup slack (ns)
-     - 1.09
+     - 1.12 (slow)
      - at least 0
    * - Worst hold slack (ns)
-     - 0.097
+     - 0.097 (fast)
      - at least 0
 
 The flow's clocks are ref_clk at 100 ns and osc_clk at 6.0 ns, asynchronous
 to each other. The prescaled oscillator is at most 650 MHz / 4 = 162.5 MHz.
+The violation count is the router's last pass with the antenna and unrouted
+counts. The router's fresh check of the final database (drc_recheck_markers)
+reports one marker, a short li1 overlap at the output pin of a clock-tree
+buffer (clkbuf_4_13_0_ref_clk), which is not in that count. Magic's full
+rules found no error in a 2 um box around it in the same run's GDS. No
+other check of the whole GDS was made.
 
 Absolute maximum ratings
 ------------------------
@@ -372,22 +381,22 @@ count is cleared before each window, so a dead oscillator reads 0.
      - 32
      - reference cycles between a code change and its window (the code settles SETTLE + 3)
    * - WINDOW
-     - 512
-     - reference cycles counted, 51.2 us at 10 MHz
+     - 1024
+     - reference cycles counted, 102.4 us at 10 MHz
    * - COUNT_MIN_ANY
-     - 1920
+     - 3840
      - least count at every code (150 MHz)
    * - COUNT_TOP_MIN
-     - 6611
+     - 13220
      - least count at code 0
    * - COUNT_BOTTOM_MAX
-     - 2558
+     - 5118
      - largest count at code 255
 
-Each code takes SETTLE + WINDOW + 9 = 553 reference cycles, the nine
+Each code takes SETTLE + WINDOW + 9 = 1065 reference cycles, the nine
 covering the count's return through the synchroniser and the counter's
-rearming. A full sweep from code 0 takes 141,728 cycles after reset release,
-14.17 ms at 10 MHz.
+rearming. A full sweep from code 0 takes STARTUP + 256 x 1065 + SETTLE =
+272,800 cycles after reset release, 27.28 ms at 10 MHz.
 
 Checks
 ~~~~~~
@@ -400,12 +409,18 @@ A part passes when every count read holds all of these:
 - code 255's count is at most COUNT_BOTTOM_MAX.
 
 PASS rises at the end of the last frame slot after code 255 if every check
-held, and stays low after any failure until reset. Each count may be off by
-one in either direction, so two adjacent counts can differ by the true step
-less 2. The least true step is 3.05 counts (ff_cold, code 254 to 255, from
-the model's 0.125 % of 2432 counts), so a good part always shows a fall of
-at least 2, while a stuck code bit, which repeats a count, fails. The margin
-is small at the bottom of the band, at the fast corner.
+held, and stays low after any failure until reset. A count is off by less
+than one in either direction, depending on where the window falls against
+osc_clk, so the fall read between adjacent codes is more than the true step
+less 2. The least true step is 6.1 counts (ff_cold, code 254 to 255, the
+model's 0.125 % of 4864 counts), so a good part reads a fall of at least 5
+counts, 3 more than the check needs. A good part can fail the check only if
+its least true step is 3 counts or less, half of the model's least step. A
+stuck code bit repeats a frequency, and two counts of one frequency differ by
+at most 1, so the part fails at any window phase. The sequencer bench places
+this least step at codes 254 and 255 and sets the window phases that read
+it as a fall of 5, and the part passes (seq_bench from `signoff sim` at
+commit a327917).
 
 Readback
 ~~~~~~~~
@@ -425,7 +440,7 @@ Tester procedure
 3. Raise TEST with EN low. The bias starts (bias_ok) within the start-up
    time below, the oscillator starts, and the sweep begins.
 4. Capture sdo on the falling edge of ref_clk, and read PASS once it rises,
-   or 142,000 cycles (14.2 ms) after TEST rose, which covers the bias
+   or 273,000 cycles (27.3 ms) after TEST rose, which covers the bias
    start-up, the reset release and the sweep.
 5. Lower TEST to end the test. Raising EN, or lowering TEST, resets the
    sequencer at once, and the code pins pass through again.
@@ -480,18 +495,27 @@ is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
 has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a
 receive centre above that over 1.00842, the largest offset measured:
 
-    COUNT_TOP_MIN >= 1 + 6553.6 x 1.00842 / (1 - 100 ppm) = 6610.5, so 6611.
+    COUNT_TOP_MIN >= 1 + 13107.2 x 1.00842 / (1 - 100 ppm) = 13219.9, so 13220.
 
 At code 255 the measured offsets are all positive, which would allow a count
 slightly above the band edge. That is not credited, so the offset is taken
 as 0:
 
-    COUNT_BOTTOM_MAX <= 2560 / (1 + 100 ppm) - 1 = 2558.7, so 2558.
+    COUNT_BOTTOM_MAX <= 5120 / (1 + 100 ppm) - 1 = 5118.5, so 5118.
 
 With these limits PASS implies a receive centre at or above 512 MHz at code 0
 and at or below 200 MHz at code 255. A good part keeps room: the lowest
-test-mode frequency at code 0 in those runs is 527.5 MHz (ss_hot), 6752
-counts, and the highest at code 255 is 189.6 MHz (ff_cold), 2426 counts.
+test-mode frequency at code 0 in those runs is 527.5 MHz (ss_hot), 13,504
+counts, and the highest at code 255 is 189.6 MHz (ff_cold), 4854 counts.
+
+COUNT_MIN_ANY is 150 MHz over the window, 37.5 MHz x T = 3840, below the
+lowest centre of any code at any corner (168.0 MHz, code 255, ss_hot, under
+Tuning). It only separates a dead or collapsed oscillator from a running
+one, so it takes no guard band.
+
+The largest count is at code 0 at ff_cold, where the model's 555.5 MHz and
+the +0.712 % offset give about 14,320 counts. The 16-bit count saturates at
+65,535, which a tank at 2.56 GHz would reach.
 
 The sequencer's routed timing is given under Electrical characteristics.
 
@@ -510,7 +534,7 @@ Estimated or not modelled
   junction areas and estimated wire loads, not from a layout.
 - The test-mode offsets are measured over the first microseconds of
   oscillation with short sequencer parameters. Drift of the offset over a
-  51.2 us window is not simulated.
+  102.4 us window is not simulated.
 - The sequencer is simulated in RTL (Icarus, and in d_cosim with the
   transistors). Its routed netlist is timed but not simulated with the
   analog blocks.

@@ -64,7 +64,7 @@ test exists in the project now.
    * - R7
      - A dead oscillator or a stuck count LSB passes the checks.
      - other
-     - COUNT_MIN_ANY on every code, a counter cleared from the ref_clk domain, WINDOW = 512 and each
+     - COUNT_MIN_ANY on every code, a counter cleared from the ref_clk domain, WINDOW = 1024 and each
        count at least 2 below the previous one.
      - seq_bench cases with the oscillator dead from code 252 and at code 255 alone, code bit 0
        stuck on and stuck off, and steps of 1 and 2 counts; the window counter's own testbench
@@ -130,9 +130,9 @@ A second review of the plan, also by reading, added two cases.
      - The PASS count limits equal the band edges but are applied to the test-mode frequency, so a
        2 % test-mode offset passes a part whose receive centre misses the band.
      - other; wrong PASS
-     - COUNT_TOP_MIN = 6611 and COUNT_BOTTOM_MAX = 2558, from the largest test-mode offset that
-       selftest measured (+0.842 % at code 0) and one count with a reference within 100 ppm. The
-       datasheet gives the derivation.
+     - COUNT_TOP_MIN = 13220 and COUNT_BOTTOM_MAX = 5118 at WINDOW = 1024, from the largest
+       test-mode offset that selftest measured (+0.842 % at code 0) and one count with a reference
+       within 100 ppm. The datasheet gives the derivation.
      - selftest prints osc_offset_pct at every corner; seq_bench holds a part one count outside
        each limit to a fail and one on the limit to a pass
      - exists
@@ -182,14 +182,28 @@ A review of the first cut ran the landed circuit and added these cases.
        extraction, which every bench simulates.
      - imbalance with 30 fixed-seed samples on the extracted array
      - exists
+   * - R17
+     - The decrease check needs a fall of 2 counts, and a good part's fall is more than the true
+       step less 2. At WINDOW = 512 the least true step was 3.05 counts (model, ff_cold, code
+       254 to 255; 3.27 on transistors), so the check held by 0.05 count, and a good part with a
+       slightly smaller step would fail.
+     - yield; wrong FAIL
+     - WINDOW = 1024, which doubles every step in counts. The least true step is 6.1 counts, so
+       a good part reads a fall of at least 5. COUNT_MIN_ANY, COUNT_TOP_MIN and COUNT_BOTTOM_MAX
+       are derived again (3840, 13220 and 5118). A stuck code bit still reads a fall of at most 1.
+     - seq_bench, whose part with the least step read under the worst window phase must pass,
+       and whose stuck-bit and dead-oscillator parts must fail; the datasheet's derivation
+     - exists
 
 Departures from the plan
 ------------------------
 
-Two parts of the built design differ from the plan and were not reviewed
+Three parts of the built design differ from the plan and were not reviewed
 again. The oscillator pair is 150 um with a base tail step of 0.85 mA, so
 that the model's loop gain holds 2 at code 63 at ss_hot, and it adds about
 0.25 pF a side against the plan's 60 fF. The design notes give the attempts.
-A full self-test sweep takes 141,728 reference cycles against the plan's
-139,424, because each code also spends nine cycles on the count's return
-and the counter's rearming.
+The sequencer's window is 1024 reference cycles against the plan's 512, for
+the margin of the decrease check (R17). A full self-test sweep takes 272,800
+reference cycles against the plan's 139,424, because of that window and
+because each code also spends nine cycles on the count's return and the
+counter's rearming.

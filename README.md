@@ -128,7 +128,11 @@ The code columns are at tt (1.80 V, 27 C).
 | Adjacent codes cross below peak (dB, model) | 0.41 | 0.54 (ss_hot) | 1 or less |
 | Model centre against the transistors (%) | 0.022 | 0.023 (ff_cold) | 2 or less |
 | Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
-| Routed sequencer: violations, setup and hold slack (ns) | 0, 1.09, 0.097 | | 0, at least 0 |
+| Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
+
+The two sequencer rows are from seq_bench, seq_reset and seq_flow run alone
+with `signoff sim` at commit a327917, after the sequencer's window was
+doubled to 1024 cycles, and not from the sign-off run.
 
 The array alone (array_c, `signoff run signoff/tune_array.toml`) gives a
 ratio of 10.50 at tt and 9.87 at ff_cold, from the CI run at commit ce831cc;
@@ -289,6 +293,9 @@ with its benches and flow, the three planted faults of the whole circuit
 (bias start-up, oscillator tail step, sequencer decrease check) and the one
 of the array (a bottom-plate strap) are in, and `signoff run` ends SIGNOFF
 PASS on both configurations. signoff/pending holds no row of the
-specification. The stretch NF row is missed at ss_hot, and the stretch row
-safe_input_edges at code 0. Only the tuning array has a layout, so every other
+specification. That verdict predates the doubling of the sequencer's
+window. Since then the sequencer's bench, reset test and flow have been run
+with `signoff sim`, and the planted decrease fault on the bench alone, but
+no whole sign-off run has been made. The stretch NF row is missed at
+ss_hot, and the stretch row safe_input_edges at code 0. Only the tuning array has a layout, so every other
 cell's figures come from its schematic.
