@@ -7,13 +7,13 @@ from beatank import MeasureError, measure, wrdata
 from beatank.cli import glue_negative, number, numbers, run, windows
 
 VECTORS = ("out", "emf")
-DEVICE_GROUPS = ("cascode", "common_gate", "osc_pair", "array_off", "limiter", "mixer")
+DEVICE_GROUPS = ("cascode", "steering", "common_gate", "osc_pair", "array_off", "limiter", "mixer")
 ON_SWITCH = "on_switch"
 LEVEL_TOLERANCE_DB = 0.2
 DEVICE_LIMIT_V = 1.98
 
 
-def figures(path, frequency, powers, steps, limit=DEVICE_LIMIT_V):
+def figures(path, frequency, powers, steps, limit=DEVICE_LIMIT_V, safe_only=False):
     if len(powers) != len(steps):
         raise MeasureError(f"{len(powers)} powers but {len(steps)} step windows")
     table = wrdata.read(path, VECTORS + DEVICE_GROUPS + (ON_SWITCH,), scale="time")
@@ -43,13 +43,14 @@ def figures(path, frequency, powers, steps, limit=DEVICE_LIMIT_V):
         peaks.append(measure.peak_in(time, stress, start, stop))
         on_peaks.append(measure.peak_in(time, on_switch, start, stop))
 
-    result = {
-        "p1db_dbm": measure.compression_point(powers, gains),
-        "gain_small_db": gains[0],
-    }
+    result = {} if safe_only else {"p1db_dbm": measure.compression_point(powers, gains)}
+    result["gain_small_db"] = gains[0]
     for power, peak in zip(powers, peaks):
         result[f"vdev_{power_label(power)}_v"] = peak
     safe, reached = measure.crossing_power(powers, peaks, limit)
+    if safe_only and not reached:
+        raise MeasureError(f"no step reaches {limit:g} V (at most {max(peaks):.4g} V at {powers[-1]:.6g} dBm), "
+                           f"so the steps must reach higher powers")
     result["safe_dbm"] = safe
     result["safe_above_steps"] = 0.0 if reached else 1.0
     result["on_switch_max_v"] = max(on_peaks)
@@ -74,10 +75,12 @@ def main(argv=None):
                         help="analysis window of each step, START:STOP in s, separated by commas")
     parser.add_argument("--limit", type=number, default=DEVICE_LIMIT_V,
                         help=f"terminal-pair voltage that sets safe_dbm (default {DEVICE_LIMIT_V} V)")
+    parser.add_argument("--safe-only", action="store_true",
+                        help="give the safe input alone, and fail unless a step reaches the limit")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(glue_negative(argv, ("--powers",)))
     return run(parser.prog, args.file,
-               lambda: figures(args.file, args.freq, args.powers, args.steps, args.limit))
+               lambda: figures(args.file, args.freq, args.powers, args.steps, args.limit, args.safe_only))
 
 
 if __name__ == "__main__":

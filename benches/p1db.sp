@@ -5,12 +5,14 @@ Beatank input 1 dB compression and device voltages at the code centre, one stepp
 .param gain=0
 .param ftone=250meg
 
-* available power steps of -40 -24 -21 -19 -17 -15 -13 -11 -9 -6 -3 0 dBm, 100 ns each after the first
-vamp amp 0 pwl(0 0.00632456 200n 0.00632456 200.001n 0.0399052 300n 0.0399052 300.001n 0.0563677
+* available power steps of -40 -24 -21 -19 -17 -15 -13 -11 -9 -6 -3 0 dBm, 100 ns each after the first,
+* raised by 6 dB for each gain step below full gain
+vamp amp0 0 pwl(0 0.00632456 200n 0.00632456 200.001n 0.0399052 300n 0.0399052 300.001n 0.0563677
 + 400n 0.0563677 400.001n 0.0709627 500n 0.0709627 500.001n 0.0893367 600n 0.0893367 600.001n 0.112468
 + 700n 0.112468 700.001n 0.141589 800n 0.141589 800.001n 0.17825 900n 0.17825 900.001n 0.224404
 + 1000n 0.224404 1000.001n 0.316979 1100n 0.316979 1100.001n 0.447744 1200n 0.447744 1200.001n 0.632456
 + 1300n 0.632456)
+bamp amp 0 v = v(amp0)*pwr(10, 0.3*gain)
 bs emfb 0 v = v(amp)*sin(2*pi*ftone*time)
 vac emf emfb dc 0 ac 1
 
@@ -35,7 +37,8 @@ echo $&fc_hz > ftone.txt
 alterparam ftone = $&fc_hz
 reset
 
-save vdd emf out_p out_n rf_inp rf_inn xdut.vbcg xdut.vbcas xdut.xlna.xp xdut.xlna.xn
+save vdd emf out_p out_n rf_inp rf_inn xdut.vbcg xdut.vbcas xdut.xlna.xp xdut.xlna.xn xdut.xlna.cp xdut.xlna.cn
++ xdut.vbst xdut.s1 xdut.s2 xdut.s4 xdut.d1 xdut.d2 xdut.d4
 + xdut.xosc.gp xdut.xosc.gn xdut.xosc.tail
 + xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.b5 xdut.b6 xdut.b7
 + xdut.xarray.ap0 xdut.xarray.ap1 xdut.xarray.ap2 xdut.xarray.ap3
@@ -55,8 +58,21 @@ define larger(a, b) (a+b+abs(a-b))/2
 define pair3(d, g, s) larger(larger(abs(d-g), abs(d-s)), abs(g-s))
 
 * cascodes and common-gate devices
-let cascode = larger(pair3(v(out_p), v(xdut.vbcas), v(xdut.xlna.xp)), pair3(v(out_n), v(xdut.vbcas), v(xdut.xlna.xn)))
+let cascode = larger(pair3(v(out_p), v(xdut.vbcas), v(xdut.xlna.cp)), pair3(v(out_n), v(xdut.vbcas), v(xdut.xlna.cn)))
 let common_gate = larger(pair3(v(xdut.xlna.xp), v(xdut.vbcg), v(rf_inp)), pair3(v(xdut.xlna.xn), v(xdut.vbcg), v(rf_inn)))
+
+* steering units, their gates at vbst, s1 s2 s4 or d1 d2 d4, the twins' drains at vdd
+* A twin's drain and gate sit at vdd and at a driver level, neither of which the
+* signal moves, so that pair reads the supply as any logic gate does and is left out.
+let steering = 0*v(vdd)
+foreach gate vbst s1 s2 s4
+  let steering = larger(steering, larger(pair3(v(xdut.xlna.cp), v(xdut.$gate), v(xdut.xlna.xp)), pair3(v(xdut.xlna.cn), v(xdut.$gate), v(xdut.xlna.xn))))
+end
+foreach gate d1 d2 d4
+  let twin_p = larger(abs(v(vdd)-v(xdut.xlna.xp)), abs(v(xdut.$gate)-v(xdut.xlna.xp)))
+  let twin_n = larger(abs(v(vdd)-v(xdut.xlna.xn)), abs(v(xdut.$gate)-v(xdut.xlna.xn)))
+  let steering = larger(steering, larger(twin_p, twin_n))
+end
 
 * oscillator pair, its tail held at vdd
 let osc_pair = larger(pair3(v(out_p), v(xdut.xosc.gp), v(xdut.xosc.tail)), pair3(v(out_n), v(xdut.xosc.gn), v(xdut.xosc.tail)))
@@ -85,6 +101,6 @@ let mixer = larger(larger(pair3(v(xboard.mp), v(vdd), v(xboard.map)), pair3(v(xb
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata p1db.txt out emf cascode common_gate osc_pair array_off limiter mixer on_switch
+wrdata p1db.txt out emf cascode steering common_gate osc_pair array_off limiter mixer on_switch
 .endc
 .end

@@ -64,7 +64,7 @@ r7 s7 c7 1k
 .tran 10p 6u 0 {tmax}
 .save vdd rf_inp rf_inn out_p out_n bias_ok valid c0 c1 c2 c3 c4 c5 c6 c7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ xdut.xlna.xp xdut.xlna.xn xdut.vbcas xdut.xosc.gp xdut.xosc.gn xdut.xosc.tail
++ xdut.xlna.cp xdut.xlna.cn xdut.vbcas xdut.xosc.gp xdut.xosc.gn xdut.xosc.tail
 + xdut.xarray.ap7 xdut.b7 xboard.mp
 
 .control
@@ -117,7 +117,7 @@ let swing_pk_v = (top-bottom)/2
 print osc_start_us swing_pk_v
 
 * terminal pairs that the tank swing stresses
-let cascode_vds_v = max(vecmax(v(out_p)-v(xdut.xlna.xp)), vecmax(v(out_n)-v(xdut.xlna.xn)))
+let cascode_vds_v = max(vecmax(v(out_p)-v(xdut.xlna.cp)), vecmax(v(out_n)-v(xdut.xlna.cn)))
 let cascode_vdg_v = max(vecmax(v(out_p)-v(xdut.vbcas)), vecmax(v(out_n)-v(xdut.vbcas)))
 let pair_vdg_v = max(vecmax(v(out_p)-v(xdut.xosc.gp)), vecmax(v(out_n)-v(xdut.xosc.gn)))
 let pair_vds_v = max(vecmax(v(out_p)-v(xdut.xosc.tail)), vecmax(v(out_n)-v(xdut.xosc.tail)))

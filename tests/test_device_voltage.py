@@ -106,6 +106,16 @@ def test_safe_input_above_steps(capsys):
     assert figures["safe_dbm"] == cases.P1DB_POWERS[-1]
 
 
+def test_safe_only_needs_the_crossing(capsys):
+    assert p1db.main(p1db_argv(["--safe-only"])) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert "p1db_dbm" not in figures
+    assert figures["safe_dbm"] == pytest.approx(expected_safe_dbm(1.98), abs=0.05)
+
+    assert p1db.main(p1db_argv(["--safe-only", "--limit", "3"])) == 1
+    assert "must reach higher powers" in capsys.readouterr().err
+
+
 def test_power_label():
     assert p1db.power_label(-40) == "m40dbm"
     assert p1db.power_label(-1.5) == "m1p5dbm"

@@ -47,6 +47,7 @@ P1DB_SLOPE = 6.3
 # while on_switch passes 1.98 V early and must not count
 P1DB_GROUPS = {
     "cascode": (1.05, 0.7),
+    "steering": (1.0, 0.3),
     "common_gate": (0.85, 0.1),
     "osc_pair": (0.95, 1.1),
     "array_off": (0.99, 0.6),
