@@ -37,6 +37,12 @@ selftest at codes 0, 128 and 255 (and the device_voltage point at code 0 and
 Results
 -------
 
+The table describes an earlier circuit, not the one on this branch. It was
+made before the oscillator pair was widened to 150 um (it had a pair of
+60 um), before the gain steps were added to the input stage and before the
+sequencer's window became 1024 cycles. It is kept as the record of that run
+until the crossings are run again on the drawn core.
+
 Every figure below comes from one `make crossings JOBS=7` run on the
 circuit of commit 873a33e, with the tuning array simulated from its extraction (Magic,
 capacitance only, parallel devices merged) and every other cell from its

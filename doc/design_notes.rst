@@ -76,6 +76,51 @@ Noise figure of 5.40 dB at ss_hot and code 255.
   ss_hot and code 255, of which flicker is 7 %, and the margin is 0.35 dB.
   The receive current fell from 12.2 mA to 6.0 mA at tt.
 
+Gain steps
+----------
+
+The figures in these notes come from scratch ngspice decks on the whole
+circuit with the extracted array, at the sign-off corners' model lines, with
+the gain pins stepped by alterparam. The decks were not kept.
+
+Steps 0.45 dB long at ss_cold, code 0, and gain lost at ss_hot (attempt 1).
+  Units of 5 um by 0.3 um with vbst fixed 0.2 to 0.3 V below vdd. At ss_hot
+  a unit's vdsat is near 0.4 V, so the common-gate drains fell to 0.12 to
+  0.18 V and the gain at code 255 fell by up to 3 dB. At ss_cold the tank-side
+  units sat near the knee of their output curve while the twins, with their
+  drains at vdd, did not, and the current split by drain voltage as well as by
+  width. The input devices also lost 9 to 17 % of their current, by barrier
+  lowering, once their drains were 0.4 V lower than their reference's.
+
+Steps up to 1.1 dB long with wider units (attempt 2).
+  Units of 10 to 20 um at l = 0.3 to 0.5 um lowered vdsat, but left the
+  tank-side units with less margin over it, and the error grew. It fell only
+  where a unit had 0.2 V or more over its vdsat, which a fixed vbst gave at
+  one corner and not at the others.
+
+Fix (attempt 3).
+  Units of 10 um by 0.7 um, whose output resistance stays far above the
+  cascode's source impedance at the low steps. vbst is set one unit vgs (a
+  copy at a twelfth of the width) above the drop of the reference current
+  across a poly resistor, which holds the common-gate drains near 0.2 to
+  0.25 V at every corner, and the reference device of the input pair has a
+  copy of a unit above it, so its drain sits where the input devices' drains
+  do and their current no longer depends on the drain level. The worst step
+  error on these decks was 0.26 dB (ss_cold, code 0), and NF at ss_hot and
+  code 255 was 5.13 dB against 5.19 dB before the steps.
+
+Planted group 2 fault caught nothing.
+  The first fault patch took g1 off the pull-down of the group 2 decode only.
+  With both pull-ups off at g = 2 and 3, s2 floated and leaked to vss, so
+  group 2 was dumped as in the good circuit and gain_step held. Fix: the patch
+  takes g1 off both the pull-down and the pull-up, so s2 stays at vbst.
+
+p1db read 1.98 V at the first step at ff_cold.
+  An off twin has vdd on its drain and vss on its gate, which is 1.98 V at
+  ff_cold whatever the input. That pair is a logic level, not a stress that the
+  tank's swing sets, so p1db leaves a twin's drain-to-gate pair out and keeps
+  its drain-source and gate-source pairs, which the common-gate drain moves.
+
 Tuning array
 ------------
 

@@ -182,6 +182,78 @@ A review of the first cut ran the landed circuit and added these cases.
        extraction, which every bench simulates.
      - imbalance with 30 fixed-seed samples on the extracted array
      - exists
+
+A review of the plan for the gain steps and the drawn core, by reading and
+hand calculation, added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - Steering at the cascode itself leaves a tank-side group with the output resistance of
+       one unit held low by its conducting twin, about 1.5 kohm against a tank of 0.79 kohm at
+       code 0, so the current splits by admittance and the -6 dB step comes out near -9.6 dB.
+     - blocks gain_step; risks step_rej and step_fc
+     - The 100 um cascode stays the only device on the tank. A steering stage of eight equal
+       units of l = 0.7 um a side sits between the common-gate drain and the cascode's source,
+       with the twins' drains at vdd and both on-gates at the decoupled level vbst.
+     - gain_steps at codes 0, 128 and 255 at every corner (rows gain_step, step_fc, step_s11,
+       step_rej); the model's steps from the simulated stage (row model_step)
+     - exists
+   * - G2
+     - pair_loop on the pair alone divides by a tank loss that the pair does not hold.
+     - the locked row cannot be measured as worded
+     - The row's bench loads the drawn pair with the tank, mixer, array and cells it meets at
+       code 63.
+     - pair_alone in the oscillator pair's own configuration
+     - open, with the drawn pair
+   * - G3
+     - The pair's loop gain had 3.5 % of margin (2.07 at ss_hot, code 63), and each 6 fF that
+       drawing adds to a gate costs 1 %.
+     - risks the locked row after layout
+     - The coupling MIMs face the tank with their bottom plates, the estimated drawn gate
+       parasitics are in the schematic, and a code5 tail step raises the loop gain at codes 32
+       to 63.
+     - model at every corner, loop_gain_min at least 2.15 at ss_hot
+     - exists
+   * - G4
+     - 3 to 5 ohm of series resistance in the input's source path spends the NF margin at
+       ss_hot, and a capacitance-only extraction does not see it.
+     - risks nf after layout
+     - A budget of 1 ohm a side in the source path and 0.5 ohm in the gate path, with the
+       strap resistances carried in the board fixture.
+     - rx_noise at ss_hot on the drawn input stage
+     - open, with the drawn input stage
+   * - G5
+     - The plan's port list of lna_cg left out vbcas, so the always-on path's gate would have
+       had only a capacitive path.
+     - plan error
+     - vbcas and vbst are ports of lna_cg, wired from bias in cells/beatank.spice.
+     - every whole-circuit bench, which biases the cascodes through the port; LVS and cg_alone
+       once the stage is drawn
+     - exists
+
+A run of the signed-off circuit (the whole CI in a clean clone, every code on
+transistors at three corners, a receive-test-receive transient, a blocker,
+receive-mode stress and the self-test at a crossing) added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
    * - R17
      - The decrease check needs a fall of 2 counts, and a good part's fall is more than the true
        step less 2. At WINDOW = 512 the least true step was 3.05 counts (model, ff_cold, code
@@ -194,12 +266,28 @@ A review of the first cut ran the landed circuit and added these cases.
      - seq_bench, whose part with the least step read under the worst window phase must pass,
        and whose stuck-bit and dead-oscillator parts must fail; the datasheet's derivation
      - exists
+   * - R18
+     - doc/crossings.rst holds runs of the 60 um oscillator pair, which the circuit no longer
+       has.
+     - stale record
+     - Until the crossings are run again on the drawn core, doc/crossings.rst and the README
+       say which circuit the table describes.
+     - the crossing table
+     - exists; rerun with the drawn core
 
 Departures from the plan
 ------------------------
 
-Three parts of the built design differ from the plan and were not reviewed
-again. The oscillator pair is 150 um with a base tail step of 0.85 mA, so
+These parts of the built design differ from the plan and were not reviewed
+again. The steering stage puts about 0.28 pF on each common-gate drain
+against the plan's 0.1 pF, because units of l = 0.7 um are needed for the
+steps to follow the widths (the design notes give the attempts). Its cost
+was looked for and not found: NF at ss_hot and code 255 fell from 5.19 dB to
+5.13 dB, and S11 improved at every corner, because the input devices'
+reference now sees their drain voltage. The bias reference of the input
+devices is held at that drain voltage by a copy of a steering unit, and vbst
+comes from the bias cell, one steering vgs above a resistor drop. The
+oscillator pair is 150 um with a base tail step of 0.85 mA, so
 that the model's loop gain holds 2 at code 63 at ss_hot, and it adds about
 0.25 pF a side against the plan's 60 fF. The design notes give the attempts.
 The sequencer's window is 1024 reference cycles against the plan's 512, for
