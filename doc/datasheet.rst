@@ -17,10 +17,11 @@ readback.
            vdd ──┬── tank L/2 ── out_p ──┬── tune_array (p half) ── tune_driver ── code[7:0]
                  └── tank L/2 ── out_n ──┼── tune_array (n half)
                                          ├── osc_pair ── itail, osc_on, code[7:6]
-   rf_inp ──┬── lna_cg, common gate ─────┤
-   rf_inn ──┘   and cascodes             └── limiter ── prescaler ── osc_clk ──> beatank_seq
-                vbcg, vbcas                              ref_clk, test, en, bias_ok ──┘
-   bias: beta multiplier with start-up ── vbcg, vbcas, itail, rx_on, osc_on, bias_ok
+   rf_inp ──┬── lna_cg, common gate, ────┤
+   rf_inn ──┘   steering, cascodes       └── limiter ── prescaler ── osc_clk ──> beatank_seq
+                vbcg, vbcas, vbst                        ref_clk, test, en, bias_ok ──┘
+                s1 s2 s4 d1 d2 d4 ── gain_driver ── g0, g1, rx_on
+   bias: beta multiplier with start-up ── vbcg, vbcas, vbst, itail, rx_on, osc_on, bias_ok
 
 In receive mode (EN high) the bias runs the input pair at 2.8 mA a side, the
 oscillator's tail is off and its gates sit at vdd/2, and the code pins reach
@@ -54,6 +55,10 @@ Pins
    * - test
      - digital in
      - Self-test, high with EN low for test mode.
+   * - g0, g1
+     - digital in
+     - Gain step g = 2 g1 + g0: 0, -6, -12 or -18 dB from full gain. Static, and ignored in
+       test mode.
    * - code_pin[7:0]
      - digital in
      - Tuning code, passed to the array outside test mode and latched as the start code

@@ -8,24 +8,27 @@ of an off-chip centre-tapped tank inductor returned to the supply. An on-chip
 tunes the tank, with code 0 tuning highest. In test mode a switched
 cross-coupled pair turns the same tank into an oscillator, and a limiter and a
 divide-by-4 prescaler give a clock that a production tester counts through the
-TEST pin.
+TEST pin. Two gain pins, g0 and g1, lower the gain in steps of 6 dB for a
+receiver's AGC by steering part of the input current into the supply.
 
 ```
            vdd ──┬── tank L/2 ── out_p ──┬── tune_array (p half) ── tune_driver ── c0..c7
                  └── tank L/2 ── out_n ──┼── tune_array (n half)
                                          ├── osc_pair ── itail, osc_on, code 7:6
- rf_inp ──┬── lna_cg, common gate ───────┤
- rf_inn ──┘   and cascodes               └── limiter ── prescaler ── osc_clk ──> beatank_seq
-              vbcg, vbcas                                  ref_clk, test, en, bias_ok ──┘
- bias: beta multiplier with start-up ── vbcg, vbcas, itail, rx_on, osc_on, bias_ok
+ rf_inp ──┬── lna_cg, common gate, ──────┤
+ rf_inn ──┘   steering, cascodes         └── limiter ── prescaler ── osc_clk ──> beatank_seq
+              vbcg, vbcas, vbst                            ref_clk, test, en, bias_ok ──┘
+              s1 s2 s4 d1 d2 d4 ── gain_driver ── g0, g1, rx_on
+ bias: beta multiplier with start-up ── vbcg, vbcas, vbst, itail, rx_on, osc_on, bias_ok
 ```
 
 ## Blocks
 
 | Cell | File | Content |
 |---|---|---|
-| lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), 2.8 mA a side, cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on both gate biases |
-| bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd whenever the bias runs), itail and bias_ok |
+| lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), a steering stage of eight units of 10 um by 0.7 um a side between each common-gate drain and its cascode (one always on, groups of 1, 2 and 4 with twins that dump into vdd), cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on vbcg, vbcas and vbst |
+| bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg (its reference's drain held under a copy of a steering unit), vbcas (vdd whenever the bias runs), vbst, itail and bias_ok |
+| gain_driver | cells/gain_driver.spice | Static decode of g0 and g1 into the steering gates, powered from vbst, so each line swings between vss and vbst; with rx_on low every group steers to the cascode and no twin conducts |
 | tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm |
 | tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
 | osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 (0.85, 1.35, 1.55 and 2.05 mA at tt) |
