@@ -22,7 +22,8 @@ RX_AC = ROOT / "benches" / "rx_ac.sp"
 SWEEP = (100e6, 800e6, 141)
 SIDES = ("p", "n")
 BITS = 8
-TAIL_CODES = (0, 64, 128, 192)
+# one code for each tail current; code5 adds its step only while code6 and code7 are low
+TAIL_CODES = (0, 32, 64, 128, 192)
 BIT_PAIRS = tuple((low, high) for low in range(BITS) for high in range(low + 1, BITS))
 CHECK_CODES = (127, 255)
 NOISE_CODES = (0,) + tuple(1 << bit for bit in range(BITS))
@@ -77,7 +78,7 @@ class Blocks:
     lna_tm: np.ndarray
     limiter_rx: np.ndarray
     limiter_tm: np.ndarray
-    pair_rx: np.ndarray      # by tail step, code[7:6]
+    pair_rx: np.ndarray      # by tail current, in the order of TAIL_CODES
     pair_tm: np.ndarray
     array_off: np.ndarray    # code 0
     array_bit: np.ndarray    # bit k alone on, by bit
@@ -254,7 +255,7 @@ def lna_deck(header, netlist, parts):
         return [
             bias(tag, mode),
             f"xlna_{tag} rf_inp_{tag} rf_inn_{tag} out_p_{tag} out_n_{tag} vbcg_{tag} vbcas_{tag} 0 lna_cg",
-            f"xtail_{tag} vdd vdd itail_{tag} 0 0 osc_on_{tag} vdd 0 osc_pair",
+            f"xtail_{tag} vdd vdd itail_{tag} 0 0 0 osc_on_{tag} vdd 0 osc_pair",
             instance(f"xin_{tag}", "board_input", parts,
                      {"emf": emf, "rf_inp": f"rf_inp_{tag}", "rf_inn": f"rf_inn_{tag}", "vss": "0"}),
         ]
@@ -294,12 +295,13 @@ def pair_deck(header, netlist):
     for mode in MODES:
         for code in TAIL_CODES:
             tag = f"{mode}{code}"
+            steps = " ".join(f"b{bit}_{tag}" for bit in (5, 6, 7))
             body += [f"* {'test' if mode == 'tm' else 'receive'} mode, code {code}", bias(tag, mode),
                      *code_bits(tag, code),
-                     f"xosc_{tag} out_p_{tag} out_n_{tag} itail_{tag} b6_{tag} b7_{tag} osc_on_{tag} vdd 0 osc_pair",
+                     f"xosc_{tag} out_p_{tag} out_n_{tag} itail_{tag} {steps} osc_on_{tag} vdd 0 osc_pair",
                      *drive(tag), ""]
             names += admittances(tag)
-    return deck("Beatank model: oscillator pair at its four tail steps in test and receive mode",
+    return deck("Beatank model: oscillator pair at its five tail currents in test and receive mode",
                 header, netlist, "\n".join(body), ac_control(names, OUTPUTS["pair"]))
 
 

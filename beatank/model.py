@@ -2,7 +2,7 @@
 
 Each output node sees the parallel sum of its loads, in receive mode
 
-    Y = Y_inductor + Y_pads + Y_mixer + Y_lna + Y_limiter + Y_pair(code[7:6]) + Y_array(code)
+    Y = Y_inductor + Y_pads + Y_mixer + Y_lna + Y_limiter + Y_pair(code[7:5]) + Y_array(code)
 
 The array is its code 0 admittance plus the change that each set bit makes
 when it alone is on, plus a correction for each pair of set bits. The
@@ -49,7 +49,11 @@ def bits(code):
 
 
 def tail_step(code):
-    return int(code) >> 6
+    """Index into blocks.TAIL_CODES of the tail current that the code selects."""
+    code = int(code)
+    if code < 64:
+        return code >> 5
+    return (code >> 6) + 1
 
 
 def db20(values):

@@ -24,7 +24,7 @@ xlna rfp rfn vdd vdd vbcg vbcas 0 lna_cg
 rchp rfp 0 2
 rchn rfn 0 2
 vtail itail tail_in 0
-xosc vdd vdd tail_in 0 0 osc_on vdd 0 osc_pair
+xosc vdd vdd tail_in 0 0 0 osc_on vdd 0 osc_pair
 
 * flag and mode loads, estimated
 cok bias_ok 0 10f

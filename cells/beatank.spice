@@ -4,7 +4,7 @@ xbias en test itail vbcg vbcas rx_on osc_on bias_ok vdd vss bias
 xlna rf_inp rf_inn out_p out_n vbcg vbcas vss lna_cg
 xdrv c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 b4 b5 b6 b7 vmid vdd vss tune_driver
 xarray out_p out_n b0 b1 b2 b3 b4 b5 b6 b7 vmid vss tune_array
-xosc out_p out_n itail b6 b7 osc_on vdd vss osc_pair
+xosc out_p out_n itail b5 b6 b7 osc_on vdd vss osc_pair
 xlim out_p out_n osc_on lim_out vdd vss limiter
 xpre lim_out osc_on osc_clk vdd vss prescaler
 

@@ -91,15 +91,34 @@ def test_reverse_transfer_lowers_gain():
     assert plain_db - loaded_db == pytest.approx(20 * math.log10(1 + 2e-3 * forward), abs=1e-4)
 
 
-@pytest.mark.parametrize("code", [0, 63, 64, 127, 128, 191, 192, 255])
-def test_loop_gain_uses_tail_step_of_top_bits(code):
+def tail_code(code):
+    # code[7:6] always counts, code5 only while code[7:6] is zero
+    return code & 0xC0 if code & 0xC0 else code & 0x20
+
+
+@pytest.mark.parametrize("code", [0, 31, 32, 63, 64, 96, 127, 128, 160, 191, 192, 224, 255])
+def test_loop_gain_uses_the_tail_current_of_each_code(code):
     tank = ideal_tank()
     gain, frequency = tank.loop_gain(code, tank.centre(code)[0])
 
-    step = code >> 6
+    step = cases.MODEL_TAIL_CODES.index(tail_code(code))
     capacitance = cases.MODEL_C + code * cases.MODEL_UNIT + cases.MODEL_TEST_C + cases.MODEL_PAIR_C
     assert frequency == pytest.approx(resonance(capacitance), rel=1e-7)
     assert gain == pytest.approx(cases.MODEL_PAIR_G[step] / (1 / cases.MODEL_R + cases.MODEL_TEST_G), rel=1e-6)
+
+
+def test_tail_step_follows_the_decode_at_every_code():
+    assert [blocks.TAIL_CODES[model.tail_step(code)] for code in range(256)] == [tail_code(code) for code in range(256)]
+
+
+def test_pair_deck_drives_every_tail_current():
+    text = blocks.pair_deck("header.spice", "netlist.spice")
+    assert blocks.TAIL_CODES == tuple(cases.MODEL_TAIL_CODES)
+    for mode in blocks.MODES:
+        for code in blocks.TAIL_CODES:
+            tag = f"{mode}{code}"
+            assert f"codepins code={code}" in text
+            assert f"itail_{tag} b5_{tag} b6_{tag} b7_{tag} osc_on_{tag} vdd 0 osc_pair" in text
 
 
 def test_array_pairs_restore_coupled_codes():

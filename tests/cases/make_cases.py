@@ -80,7 +80,8 @@ MODEL_LNA_NOISE = 2e-23
 MODEL_ARRAY_NOISE = 1e-24
 MODEL_TEST_G = 1e-4
 MODEL_TEST_C = 80e-15
-MODEL_PAIR_G = (4e-3, 5e-3, 6e-3, 7e-3)
+MODEL_TAIL_CODES = (0, 32, 64, 128, 192)
+MODEL_PAIR_G = (4e-3, 4.5e-3, 5e-3, 6e-3, 7e-3)
 MODEL_PAIR_C = 50e-15
 MODEL_SENSE = 1.0
 MODEL_BIT_PAIRS = [(low, high) for low in range(8) for high in range(low + 1, 8)]
@@ -111,7 +112,7 @@ def model_blocks(frequency=MODEL_SWEEP):
         "lna_tm": both(MODEL_TEST_G + omega * MODEL_TEST_C),
         "limiter_rx": zero,
         "limiter_tm": zero,
-        "pair_rx": np.array([both(omega * MODEL_PAIR_C)] * 4),
+        "pair_rx": np.array([both(omega * MODEL_PAIR_C)] * len(MODEL_TAIL_CODES)),
         "pair_tm": pair_tm,
         "array_off": array(0),
         "array_bit": np.array([array(1 << bit) for bit in range(8)]),
@@ -170,7 +171,7 @@ def write_model_case(folder):
 
     pair = {}
     for mode, values in (("rx", data["pair_rx"]), ("tm", data["pair_tm"])):
-        for step, code in enumerate((0, 64, 128, 192)):
+        for step, code in enumerate(MODEL_TAIL_CODES):
             pair.update(sides(f"{mode}{code}", values[step]))
     write(folder / "pair.txt", "frequency", frequency, pair)
 

@@ -13,7 +13,7 @@ The `.dat` files here are tables in the format of ngspice `wrdata` (with `wr_sin
 | parallel.spice | by hand | A two-bit array as Magic extracts it, fingers written both ways round, for the parallel merge |
 | truncated.dat | make_cases.py | two_tone.dat with its last row cut short |
 | empty.dat | make_cases.py | An empty file |
-| model_rlc/ | make_cases.py | Block outputs for beatank.model in the names and sweep that beatank.blocks reads: an ideal parallel RLC tank on each side, a binary array of ideal capacitors, four tail steps of known negative conductance, constant noise currents, and the whole circuit's rx_ac output at codes 0, 128 and 255 for the same tank |
+| model_rlc/ | make_cases.py | Block outputs for beatank.model in the names and sweep that beatank.blocks reads: an ideal parallel RLC tank on each side, a binary array of ideal capacitors, five tail currents of known negative conductance, constant noise currents, and the whole circuit's rx_ac output at codes 0, 128 and 255 for the same tank |
 | rlc_ngspice_ac.dat, rlc_ngspice_tran.dat | rlc_ngspice.sp | The same kind of tank and two tones, written by ngspice itself |
 
 The generated files are regenerated with `python3 tests/cases/make_cases.py`, and the ngspice ones with `cd tests/cases && ngspice -b rlc_ngspice.sp`.
