@@ -16,7 +16,7 @@ readback.
 
            vdd ──┬── tank L/2 ── out_p ──┬── tune_array (p half) ── tune_driver ── code[7:0]
                  └── tank L/2 ── out_n ──┼── tune_array (n half)
-                                         ├── osc_pair ── itail, osc_on, code[7:6]
+                                         ├── osc_pair ── itail, osc_on, code[7:5]
    rf_inp ──┬── lna_cg, common gate ─────┤
    rf_inn ──┘   and cascodes             └── limiter ── prescaler ── osc_clk ──> beatank_seq
                 vbcg, vbcas                              ref_clk, test, en, bias_ok ──┘
@@ -26,8 +26,8 @@ In receive mode (EN high) the bias runs the input pair at 2.8 mA a side, the
 oscillator's tail is off and its gates sit at vdd/2, and the code pins reach
 the array through the sequencer, which is held in reset. In test mode (TEST
 high, EN low) the input pair is off, the cascode gates stay at vdd, the tail
-current flows in one of four steps chosen by code[7:6], and the sequencer
-owns the code.
+current takes one of five values, chosen by code[7:6] and, while code[7:6] is
+zero, by code[5], and the sequencer owns the code.
 
 Pins
 ----

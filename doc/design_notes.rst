@@ -151,6 +151,41 @@ Test-mode loop gain of 1.70 at ss_hot, code 63 (model).
   Fix: attempt 3. The pair now adds about 0.25 pF a side against
   the architecture's 60 fF, which costs code 0 about 6 MHz at ss_hot.
 
+Oscillator pair
+---------------
+
+Test-mode loop gain of 2.00 at ss_hot with the estimated drawn gate wiring (model).
+  Before the pair is drawn, its coupling MIMs were turned so that their bottom
+  plates sit on the tank nodes, and the drawn parasitics were estimated in the
+  schematic: 7 fF of bottom plate on each tank node, and on each gate 15 fF for
+  the strap past the other device's drain and 10 fF for the gate resistor's
+  heads and met1. That is the upper end of the 15 to 25 fF expected, and on the
+  safe side, because the kit's resistor model already puts half of the body's
+  capacitance (about 9 fF at the high capacitance corner) on the gate. Turning
+  the MIMs changes nothing in simulation by itself, because the kit's MIM
+  model has no bottom-plate capacitance (only the met3 and via3 series
+  resistance on its second terminal), so the plate is carried as an estimated
+  capacitor. The
+  model bench at ss_hot gave loop_gain_min of 1.999 at code 63, against 2.073
+  at commit 110bf55 (signoff sim, extracted array, the circuit of commit
+  67c38f3 with the code5 step held off). Fix: a code5 step of two mirror
+  units, decoded in the cell from code5 high with code6 and code7 low, so that
+  codes 32 to 63 get more tail current while code 0 keeps the base step. At
+  commit 476e424 the model gives 2.383 at code 63 and 2.389 at code 31 at
+  ss_hot, and loop_gain_min is 2.211 at code 191. At code 0, ff_cold and
+  105 C the selftest bench gives a swing of 0.629 V and 1.945 V on the mixer
+  switch, against 0.63 V and 1.946 V in the sign-off run at commit 838de04.
+
+Code5 step short of its two units at ss_hot.
+  The first code5 step put two 4 um switches in series above its mirror
+  device. At the ss_hot operating point they dropped 0.38 V and left the
+  mirror device 0.42 V, in triode, so the step was 0.198 mA against about
+  0.245 mA for two units of the base step (an operating-point deck outside
+  signoff, on the cells of commit 67c38f3 with the ss_hot model lines). Fix:
+  switches of 8 um, twice the code6 switch's width per milliampere, which leave
+  the mirror device 0.54 V, as much as the code6 leg has, and a step of
+  0.213 mA (the same deck on the cells of commit 476e424).
+
 Bias
 ----
 

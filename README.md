@@ -13,7 +13,7 @@ TEST pin.
 ```
            vdd ──┬── tank L/2 ── out_p ──┬── tune_array (p half) ── tune_driver ── c0..c7
                  └── tank L/2 ── out_n ──┼── tune_array (n half)
-                                         ├── osc_pair ── itail, osc_on, code 7:6
+                                         ├── osc_pair ── itail, osc_on, code 7:5
  rf_inp ──┬── lna_cg, common gate ───────┤
  rf_inn ──┘   and cascodes               └── limiter ── prescaler ── osc_clk ──> beatank_seq
               vbcg, vbcas                                  ref_clk, test, en, bias_ok ──┘
@@ -28,7 +28,7 @@ TEST pin.
 | bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg, vbcas (vdd whenever the bias runs), itail and bias_ok |
 | tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm |
 | tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
-| osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs, gate bias at vdd in test mode and vdd/2 in receive mode, four tail steps from code 7:6 (0.85, 1.35, 1.55 and 2.05 mA at tt) |
+| osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs whose bottom plates sit on the tank, gate bias at vdd in test mode and vdd/2 in receive mode, 25 fF of estimated drawn wiring on each gate, five tail currents from code 7:5 by mirror ratio (0.85 mA for codes 0 to 31, 1.05 mA for codes 32 to 63, then 1.35, 1.55 and 2.05 mA), the code5 step decoded in the cell |
 | limiter | cells/limiter.spice | MIM-coupled from both outputs, two resistor-loaded gain stages, two inverters, powered only in test mode |
 | prescaler | cells/prescaler.spice | Two TSPC divide-by-2 stages |
 | beatank | cells/beatank.spice | Top level, connects the cells |
@@ -134,6 +134,32 @@ The array alone (array_c, `signoff run signoff/tune_array.toml`) gives a
 ratio of 10.50 at tt and 9.87 at ff_cold, from the CI run at commit ce831cc;
 the array has not changed since. The stretch NF row is missed at ss_hot (5.19 dB
 against 4.6 dB), and the stretch row safe_input_edges at code 0.
+
+The oscillator pair has changed since that run. Its coupling MIMs have their
+bottom plates on the tank, each gate carries 25 fF of estimated drawn wiring,
+and a code5 step adds two mirror units of tail current for codes 32 to 63.
+The figures below come from `signoff sim` at commit 476e424, on the schematic
+cells with the extracted array: model at each corner, selftest at codes 0, 128
+and 255 at each corner and at code 0 and 105 C, and rx_ac at code 0 at
+ss_hot. The whole `signoff run` has not been repeated on it, so the tables
+above still describe commit 838de04.
+
+| Corner | Least loop gain (model) | Count error, codes 0 / 128 / 255 (%) | Swing at code 0 (V) | Test-mode offset at code 0 (%) | Model centre against transistors (%) | Deepest crossing (dB, model) |
+|---|---|---|---|---|---|---|
+| tt | 2.85 (code 191) | 0.48 / 0.06 / 1.24 | 0.471 | +0.726 | 0.022 | 0.41 |
+| ss_hot | 2.21 (code 191) | 0.35 / 0.16 / 0.02 | 0.529 | +0.663 | 0.019 | 0.54 |
+| ss_cold | 2.46 (code 191) | 0.88 / 0.11 / 0.03 | 0.384 | +0.831 | 0.019 | 0.50 |
+| ff_cold | 3.91 (code 191) | 0.41 / 0.19 / 0.39 | 0.436 | +0.704 | 0.023 | 0.30 |
+
+The centre frequency falls at every code step at every corner. At code 63,
+the slow end of the code5 step, the model gives 2.38 at ss_hot. At code 0,
+ff_cold and 105 C the swing is 0.629 V a side and the largest test-mode
+terminal pair 1.945 V (the mixer switch), as before. At code 32, where the
+code5 step first applies, the same conditions give 0.569 V and 1.907 V
+(a selftest run outside the rows). Code 0 lies at 524.6 MHz at ss_hot
+(rx_ac), 0.9 MHz lower than before because of the bottom plates on the tank.
+The largest code 0 offset, +0.831 % at ss_cold, stays below the +0.842 %
+from which COUNT_TOP_MIN was derived.
 
 The imbalance row sees MOS mismatch and the drawn array's own asymmetry, not
 MIM unit mismatch. The kit models MIM process spread with one global
