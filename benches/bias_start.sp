@@ -27,7 +27,7 @@ xgain 0 0 rx_on vbst s1 s2 s4 d1 d2 d4 0 gain_driver
 rchp rfp 0 2
 rchn rfn 0 2
 vtail itail tail_in 0
-xosc vdd vdd tail_in 0 0 osc_on vdd 0 osc_pair
+xosc vdd vdd tail_in 0 0 0 osc_on vdd 0 osc_pair
 
 * flag and mode loads, estimated
 cok bias_ok 0 10f
