@@ -353,10 +353,10 @@ def write_table(path, rows, corner, temperature_c):
 def evaluate(folder, corner, temperature_c):
     folder = Path(folder)
     data = blocks.read(folder)
-    tank = Tank(data, temperature_c)
-    rows = tank.table()
     runs = {(code, step): rx_ac.figures(blocks.transistor_output(folder, code, step))
             for code, step in blocks.transistor_runs()}
+    tank = Tank(data, temperature_c)
+    rows = tank.table()
     transistor = {code: runs[code, 0]["fc_mhz"] for code in blocks.TRANSISTOR_CODES}
     full = runs[blocks.STEP_CODE, 0]["gain_db"]
     transistor_steps = [full - runs[blocks.STEP_CODE, step]["gain_db"] for step in blocks.GAIN_STEPS[1:]]

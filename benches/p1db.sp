@@ -47,7 +47,9 @@ save vdd emf out_p out_n rf_inp rf_inn xdut.vbcg xdut.vbcas xdut.xlna.xp xdut.xl
 + xdut.xarray.an4 xdut.xarray.an5 xdut.xarray.an6 xdut.xarray.an7
 + xdut.xlim.in_p xdut.xlim.in_n xdut.xlim.a1 xdut.xlim.a1d xdut.xlim.on_b
 + xboard.mp xboard.mn xboard.map xboard.man xboard.mbp xboard.mbn
-tran 20p 1300n 0 20p
+* time step of an 80th of the tone's period
+let tstep = 1/(80*fc_hz)
+tran $&tstep 1300n 0 $&tstep
 let out = v(out_p)-v(out_n)
 let emf = v(emf)
 meas tran swing_v max v(out_p)

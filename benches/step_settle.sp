@@ -34,7 +34,9 @@ alterparam ftone = $&fc_hz
 reset
 
 save out_p out_n xdut.vbst
-tran 20p 2.3u 0 20p
+* time step of an 80th of the tone's period
+let tstep = 1/(80*fc_hz)
+tran $&tstep 2.3u 0 $&tstep
 let out = v(out_p)-v(out_n)
 let vbst = v(xdut.vbst)
 meas tran vbst_dip_v min v(xdut.vbst) from=0.3u to=0.8u

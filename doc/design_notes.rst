@@ -426,3 +426,13 @@ On-switch gate to drain of 1.982 V at ff_cold.
   1.981 V at ff_cold_rc_high. The excess over 1.98 V is the ringing of an on
   switch's drain below vss, with the gate at the highest supply.
 
+Mixer switch at 2.11 V in test mode at code 255, ff_cold.
+  The selftest bench probes the board's mixer switch, whose gate sits at vdd,
+  and its source swings below vss in test mode at the codes where the array
+  holds most of the tank's capacitance. At ff_cold it reads 2.05 V at code 128
+  and 2.11 V at code 255, at full gain and at the lowest gain step alike
+  (`signoff run` at commit 0c3b206). The device_voltage row and the new
+  selftest_low_voltage row are taken at code 0, where the swing is largest,
+  and the code 255 point is printed as the stretch row
+  selftest_low_voltage_edge.
+
