@@ -13,6 +13,7 @@ main: rtl extracted
 	signoff sim signoff/beatank.toml rx_ac --corner tt
 	signoff sim signoff/beatank.toml rx_noise --corner tt
 	signoff sim signoff/beatank.toml model --corner tt
+	signoff sim signoff/beatank.toml gain_steps --corner tt
 	$(PYTHON) -m beatank.plots --runs build/signoff --corner tt --out doc
 
 pytest:
@@ -40,10 +41,15 @@ extracted: layout
 	signoff extract signoff/tune_array.toml tune_array
 	$(PYTHON) layout/merge_parallel.py build/extracted/tune_array.spice build/extracted/tune_array_merged.spice
 
+# the configurations run side by side, each into its own log, printed in turn
 signoff: rtl extracted
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait; status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 # shortest bench of each block at the crossed corners, outside CI

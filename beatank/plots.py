@@ -61,6 +61,21 @@ def noise_figure(root, corner, out):
     plt.close(figure)
 
 
+def gain_steps(root, corner, out, code=128):
+    figure, axis = plt.subplots()
+    folder = runs(root, "gain_steps", corner)[code]
+    for step in range(4):
+        table = wrdata.read(folder / f"gain_steps_g{step}.txt", ("out", "pin"), scale="frequency")
+        gain = measure.db20(table.complex("out") / table.complex("pin"))
+        axis.plot(table.scale / 1e6, gain, label=f"g = {step}")
+    axis.set(xlabel="frequency (MHz)", ylabel=f"gain, pins to tank, code {code} (dB)", ylim=(-25, 35))
+    axis.grid(True, linewidth=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(Path(out) / f"gain_steps_{corner}.png")
+    plt.close(figure)
+
+
 def tuning_curve(root, corner, out):
     folder = Path(root) / "beatank.sim.model" / "spec" / "model" / corner
     table = folder / "model_codes.csv"
@@ -110,6 +125,7 @@ def main(argv=None):
         gain_and_s11(args.runs, args.corner, args.out)
         noise_figure(args.runs, args.corner, args.out)
         tuning_curve(args.runs, args.corner, args.out)
+        gain_steps(args.runs, args.corner, args.out)
     except BeatankError as err:
         print(f"{parser.prog}: error: {err}", file=sys.stderr)
         return 1

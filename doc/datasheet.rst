@@ -126,7 +126,7 @@ tuning array is simulated from its extracted layout (Magic, capacitance only)
 and every other cell from its schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-Receive mode, from `signoff run signoff/beatank.toml` at commit 838de04, on transistors with the extracted array:
+Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit aec2910, on transistors with the extracted array:
 
 .. list-table::
    :header-rows: 1
@@ -139,40 +139,40 @@ Receive mode, from `signoff run signoff/beatank.toml` at commit 838de04, on tran
      - Worst of four corners
      - Limit
    * - Gain, pins to tank at centre (dB)
-     - 32.8
-     - 27.2
-     - 24.8
-     - 22.3 (ss_hot, code 255)
+     - 32.1
+     - 26.6
+     - 24.2
+     - 21.4 (ss_hot, code 255)
      - at least 12
    * - Centre frequency (MHz)
-     - 540.0
+     - 540.2
      - 238.5
      - 178.4
-     - 525.5 (ss_hot, code 0), 190.0 (ff_cold, code 255)
+     - 525.1 (ss_hot, code 0), 190.0 (ff_cold, code 255)
      - at least 512 at code 0, at most 200 at code 255
    * - Rejection 20 % above centre (dB)
-     - 15.2
-     - 16.6
-     - 16.7
-     - 14.8 (ff_cold, code 0)
+     - 15.5
+     - 16.8
+     - 16.8
+     - 15.2 (ff_cold, code 0)
      - at least 10
    * - Worst S11, 200 to 512 MHz (dB)
-     - -15.1
-     - -15.0
-     - -15.0
-     - -12.3 (ff_cold)
+     - -16.6
+     - -16.6
+     - -16.6
+     - -14.1 (ff_cold)
      - -10 or better
    * - NF from .noise, source at 290 K (dB)
-     - 3.76
-     - 3.86
+     - 3.97
+     - 3.87
      - 3.99
-     - 5.19 (ss_hot, code 255)
+     - 5.14 (ss_hot, code 0)
      - 5.5 or less (4.6 stretch)
    * - Input P1dB (dBm, stretch)
      -
-     - -3.7
+     - -6.3
      -
-     - -5.0 (ff_cold)
+     - -7.2 (ss_hot)
      - -18 or more
 
 The columns are at tt.
@@ -186,27 +186,27 @@ The columns are at tt.
      - Worst of four corners
      - Limit
    * - Receive power (mW)
-     - 10.8
+     - 10.9
      -
      - 30 or less
    * - Transient gain from power-up, code 128 (dB)
-     - 27.2
-     - 24.8 (ss_hot)
+     - 26.6
+     - 23.9 (ss_hot)
      - at least 12
    * - Bias start-up after supply, EN or TEST (us)
-     - 1.17
-     - 1.89 (ss_cold)
+     - 1.37
+     - 2.20 (ss_cold)
      - 10 or less
    * - Ring-down after a kick into the tank (dB)
-     - 49.1
-     - 46.8 (ss_cold, code 255)
+     - 48.9
+     - 46.6 (ss_cold, code 255)
      - at least 20
    * - Tank capacitance ratio, code 255 over code 0
-     - 9.16
-     - 8.54 (ff_cold)
+     - 9.17
+     - 8.56 (ff_cold)
      - at least 8
    * - P/N centre-frequency imbalance, 30 samples (%)
-     - 0.0047
+     - 0.0053
      -
      - 1 or less
 
@@ -226,22 +226,22 @@ Test mode and the model, from the same run:
      - within 5
    * - Largest test-mode terminal pair, code 0 at 105 C (V, transistors)
      -
-     - 1.946 (ff_cold)
+     - 1.945 (ff_cold)
      - 1.98 or less
    * - Test-mode swing a side, codes 0, 128, 255 (V, transistors)
      - 0.40 to 0.47
      - 0.27 (ss_cold, code 255) to 0.63 (ff_cold, code 0, 105 C)
      -
    * - Loop gain, least of 256 codes (model)
-     - 2.68
-     - 2.07 (ss_hot, code 63)
+     - 2.85
+     - 2.21 (ss_hot, code 191)
      - at least 2
    * - Centre frequency falls at every code (model)
      - yes
      - yes
      -
    * - Deepest crossing of adjacent codes below peak (dB, model)
-     - 0.41
+     - 0.42
      - 0.54 (ss_hot, codes 0 and 1)
      - 1 or less
    * - Model centre against transistors, codes 0, 128, 255 (%)
@@ -287,6 +287,120 @@ buffer (clkbuf_4_13_0_ref_clk), which is not in that count. Magic's full
 rules found no error in a 2 um box around it in the same run's GDS. No
 other check of the whole GDS was made.
 
+Gain steps
+----------
+
+g0 and g1 select the gain step g = 2 g1 + g0. Each step below full gain
+steers half of the remaining common-gate current into vdd through the twins
+of the steering stage, so the current that reaches the cascode is 8, 4, 2 or
+1 units of 8. The input devices always see eight conducting units, so the
+input match, the tank's load and the centre frequency stay where they are,
+and the receive power is the same at every step. In test mode, or with EN
+low, every group steers to the cascode and the pins are ignored.
+
+The table gives each step's figures at code 128 from gain_steps, p1db and
+p1db_low in `signoff run signoff/beatank.toml` at commit aec2910, on
+transistors with the extracted array. Gain is the loss from full gain at the
+centre, NF is from .noise at that step's centre with the source at 290 K, and
+the safe input is the available power at which a probed terminal pair first
+reaches 1.98 V. gain_steps gives the worst S11 and the least rejection over
+the four steps, so those are given as bounds at steps 1 to 3. The safe input
+was simulated at steps 0 and 3 only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Figure at code 128
+     - g = 0
+     - g = 1
+     - g = 2
+     - g = 3
+     - Worst of four corners, any code
+   * - Gain below full gain, tt (dB)
+     - 0
+     - 6.16
+     - 12.21
+     - 18.23
+     - step within 0.25 dB of 6.02 dB a step (ss_cold, code 0)
+   * - Gain at centre, tt (dB)
+     - 26.6
+     - 20.4
+     - 14.4
+     - 8.35
+     - 3.3 at g = 3 (ss_hot, code 255)
+   * - NF, tt (dB)
+     - 3.87
+     - 7.12
+     - 10.70
+     - 14.75
+     - 16.9 at g = 3 (ss_hot, code 255)
+   * - Worst S11, 200 to 512 MHz, tt (dB)
+     - -16.6
+     - -16.4 or better
+     - -16.4 or better
+     - -16.4 or better
+     - -14.0 (ff_cold)
+   * - Rejection 20 % above centre, tt (dB)
+     - 16.8
+     - 16.7 or more
+     - 16.7 or more
+     - 16.7 or more
+     - 15.2 (ff_cold, code 0)
+   * - Centre move from full gain (%)
+     - 0
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - 0.10 (ss_hot, code 0)
+   * - Safe input, worst corner (dBm)
+     - -15.7
+     - not simulated
+     - not simulated
+     - -5.4
+     - -20.3 at g = 0, code 0; -5.4 at g = 3 (ff_cold)
+
+A step settles within 0.135 us (step_settle, ss_cold, code 128, full gain to
+g = 3 and back, with a -40 dBm tone at the centre, tone amplitude within
+0.5 dB of its final value). The model bench gives every code's gain at every
+step from the input stage simulated at each step, and its steps meet the
+transistors at code 128 within 0.001 dB at every corner.
+
+Use with an AGC
+~~~~~~~~~~~~~~~
+
+The tank's swing, and with it the stress on the devices on the tank, falls
+by 6 dB for each step, so a step raises the input at which the tank reaches
+a given swing by 6 dB. At g = 3 the rating is set by the steering twins,
+whose drains sit at vdd, and not by the tank. An AGC can take the step from
+the wanted signal's available power at the pins as below, which keeps every
+step at least 6 dB under the absolute maximum rating of the step above it.
+The limits for g = 1 and g = 2 are the g = 0 rating raised by 6 and 12 dB,
+not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Wanted signal at the pins
+     - Step
+     - Gain below full gain
+   * - below -27 dBm
+     - g = 0
+     - 0 dB
+   * - -27 to -21 dBm
+     - g = 1
+     - 6 dB
+   * - -21 to -15 dBm
+     - g = 2
+     - 12 dB
+   * - -15 to -11 dBm
+     - g = 3
+     - 18 dB
+
+Above -11 dBm the part runs within 6 dB of its absolute maximum input at
+g = 3 (-5.4 dBm at ff_cold), and above -5.4 dBm it is outside its ratings.
+
 Absolute maximum ratings
 ------------------------
 
@@ -300,19 +414,23 @@ Absolute maximum ratings
    * - Supply vdd
      - 1.98 V
      - the kit's 1.8 V device rating
-   * - Available RF input power, any code
-     - -20.8 dBm
+   * - Available RF input power, any code, full gain
+     - -20.3 dBm
      - p1db safe_dbm at code 0, ff_cold, where the oscillator pair's drain-to-gate voltage
        first reaches 1.98 V
-   * - Available RF input power, code 128
-     - -16.2 dBm
-     - p1db safe_dbm, worst corner
+   * - Available RF input power, code 128, full gain
+     - -15.7 dBm
+     - p1db safe_dbm, worst corner (ff_cold)
+   * - Available RF input power, any code, gain step 3
+     - -5.4 dBm
+     - p1db_low safe_dbm at ff_cold, where a steering twin's drain-source voltage first
+       reaches 1.98 V
    * - Junction temperature
      - -40 to 105 C
      -
 
-The input ratings come from p1db in `signoff run signoff/beatank.toml` at
-commit 838de04, on transistors with the extracted array. The tank swings far
+The input ratings come from p1db and p1db_low in `signoff run
+signoff/beatank.toml` at commit aec2910, on transistors with the extracted array. The tank swings far
 above the supply before the gain compresses, so the input ratings are set by
 device voltage, not by compression. safe_dbm is the
 available power at which the largest probed terminal pair of a device on the
@@ -336,11 +454,11 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - Code 255 (MHz)
      - Least step (%)
    * - tt
-     - 540.0
+     - 540.2
      - 178.4
      - 0.131
    * - ss_hot
-     - 525.5
+     - 525.1
      - 168.0
      - 0.135
    * - ss_cold
@@ -348,11 +466,11 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - 168.1
      - 0.136
    * - ff_cold
-     - 555.5
+     - 555.9
      - 190.1
      - 0.125
 
-These are model figures from `signoff run signoff/beatank.toml` at commit 838de04. The model's centre meets the
+These are model figures from `signoff run signoff/beatank.toml` at commit aec2910. The model's centre meets the
 transistors within 0.023 % at codes 0, 128 and 255 at every corner.
 
 .. image:: tuning_tt.png
@@ -494,7 +612,11 @@ frequency over the receive centre, less 1).
      -
      -
 
-These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04. A count over the window
+These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04,
+before the gain steps and the code5 tail step. The selftest runs of the
+sign-off run at commit aec2910 give a largest code 0 offset of +0.651 %
+(ss_cold), below the +0.842 % that the limit is derived from, so the limit
+was kept. A count over the window
 T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
 is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
 has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a

@@ -282,9 +282,10 @@ These parts of the built design differ from the plan and were not reviewed
 again. The steering stage puts about 0.28 pF on each common-gate drain
 against the plan's 0.1 pF, because units of l = 0.7 um are needed for the
 steps to follow the widths (the design notes give the attempts). Its cost
-was looked for and not found: NF at ss_hot and code 255 fell from 5.19 dB to
-5.13 dB, and S11 improved at every corner, because the input devices'
-reference now sees their drain voltage. The bias reference of the input
+was looked for and not found: in the sign-off run at commit 0c3b206 NF at
+ss_hot and code 255 is 5.13 dB against 5.19 dB before, and S11 is better at
+every corner, because the input devices' reference now sees their drain
+voltage. The bias reference of the input
 devices is held at that drain voltage by a copy of a steering unit, and vbst
 comes from the bias cell, one steering vgs above a resistor drop. The
 oscillator pair is 150 um with a base tail step of 0.85 mA, so

@@ -96,8 +96,11 @@ Python module under $PYTHON_EXE) from the built GDS.
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` at commit
-838de04, which ended SIGNOFF PASS (25 of 25 spec items, and the three
-planted faults caught). The tuning array is simulated from its extraction
+aec2910, the clean-clone CI run, which ended SIGNOFF PASS (33 of 33 spec
+items, and the four planted faults caught). The row model_step had been
+dropped from the configuration at that commit by an editing slip and was
+put back afterwards, so its figure is the model bench's step_err_db as
+printed in the same run. The tuning array is simulated from its extraction
 (Magic, capacitance only, parallel devices merged by
 layout/merge_parallel.py), and every other cell from its schematic. Model
 rows come from the Python model fed by block simulations at the same corner.
@@ -106,67 +109,62 @@ by such a run, and the datasheet (doc/datasheet.rst) gives the rest.
 
 | Figure | Code 0 | Code 128 | Code 255 | Worst of four corners | Limit |
 |---|---|---|---|---|---|
-| Gain, pins to tank at centre (dB) | 32.8 | 27.2 | 24.8 | 22.3 (ss_hot, code 255) | at least 12 |
-| Centre frequency (MHz) | 540.0 | 238.5 | 178.4 | 525.5 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
-| Rejection 20 % above centre (dB) | 15.2 | 16.6 | 16.7 | 14.8 (ff_cold, code 0) | at least 10 |
-| Worst S11, 200 to 512 MHz (dB) | -15.1 | -15.0 | -15.0 | -12.3 (ff_cold) | -10 or better |
-| NF from .noise, source at 290 K (dB) | 3.76 | 3.86 | 3.99 | 5.19 (ss_hot, code 255) | 5.5 or less |
-| Test-mode count against receive centre (%) | 0.76 | 0.10 | 1.22 | 1.22 (tt, code 255) | within 5 |
-| Input P1dB (dBm, stretch) | | -3.7 | | -5.0 (ff_cold) | -18 or more |
-| Largest safe input (dBm) | -20.5 | -14.2 | -11.5 | -16.2 at code 128 (ff_cold) | -18 or more at code 128 |
+| Gain, pins to tank at centre (dB) | 32.1 | 26.6 | 24.2 | 21.4 (ss_hot, code 255) | at least 12 |
+| Centre frequency (MHz) | 540.2 | 238.5 | 178.4 | 525.1 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
+| Rejection 20 % above centre (dB) | 15.5 | 16.8 | 16.8 | 15.2 (ff_cold, code 0) | at least 10 |
+| Worst S11, 200 to 512 MHz (dB) | -16.6 | -16.6 | -16.6 | -14.1 (ff_cold) | -10 or better |
+| NF from .noise, source at 290 K (dB) | 3.97 | 3.87 | 3.99 | 5.14 (ss_hot, code 0) | 5.5 or less |
+| Test-mode count against receive centre (%) | 0.26 | 0.10 | 1.22 | 1.22 (tt, code 255) | within 5 |
+| Input P1dB (dBm, stretch) | | -6.3 | | -7.2 (ss_hot) | -18 or more |
+| Largest safe input (dBm) | -19.9 | -13.7 | -10.9 | -15.7 at code 128 (ff_cold) | -18 or more at code 128 |
 
-The code columns are at tt (1.80 V, 27 C).
+The code columns are at tt (1.80 V, 27 C), at full gain.
 
 | Figure | tt | Worst of four corners | Limit |
 |---|---|---|---|
-| Tank capacitance ratio, code 255 over code 0 | 9.16 | 8.54 (ff_cold) | at least 8 |
-| Receive power (mW) | 10.8 | | 30 or less |
-| Transient gain from power-up, code 128 (dB) | 27.2 | 24.8 (ss_hot) | at least 12 |
-| Bias start-up (us) | 1.17 | 1.89 (ss_cold) | 10 or less |
-| Ring-down after a kick (dB) | 49.1 | 46.8 (ss_cold, code 255) | at least 20 |
-| Centre-frequency imbalance, 30 samples (%) | 0.0047 | | 1 or less |
-| Largest test-mode terminal pair, code 0, ff_cold at 105 C (V) | | 1.946 | 1.98 or less |
-| Test-mode loop gain, least of 256 codes (model) | 2.68 | 2.07 (ss_hot, code 63) | at least 2 |
+| Tank capacitance ratio, code 255 over code 0 | 9.17 | 8.56 (ff_cold) | at least 8 |
+| Receive power (mW) | 10.9 | | 30 or less |
+| Transient gain from power-up, code 128 (dB) | 26.6 | 23.9 (ss_hot) | at least 12 |
+| Bias start-up (us) | 1.37 | 2.20 (ss_cold) | 10 or less |
+| Ring-down after a kick (dB) | 48.9 | 46.6 (ss_cold, code 255) | at least 20 |
+| Centre-frequency imbalance, 30 samples (%) | 0.0053 | | 1 or less |
+| Largest test-mode terminal pair, code 0, ff_cold at 105 C (V) | | 1.945 | 1.98 or less |
+| Test-mode loop gain, least of 256 codes (model) | 2.85 | 2.21 (ss_hot, code 191) | at least 2 |
 | Centre frequency falls at every code step (model) | yes | yes | |
-| Adjacent codes cross below peak (dB, model) | 0.41 | 0.54 (ss_hot) | 1 or less |
+| Adjacent codes cross below peak (dB, model) | 0.42 | 0.54 (ss_hot) | 1 or less |
 | Model centre against the transistors (%) | 0.022 | 0.023 (ff_cold) | 2 or less |
 | Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
 | Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
 
-The two sequencer rows are from seq_bench, seq_reset and seq_flow run alone
-with `signoff sim` at commit a327917, after the sequencer's window was
-doubled to 1024 cycles, and not from the sign-off run.
+Gain steps, the project's own rows, from gain_steps, p1db_low, step_settle,
+selftest and the model in the same run:
+
+| Figure | tt | Worst of four corners | Limit |
+|---|---|---|---|
+| Gap of each step from 6.02 dB a step, codes 0, 128, 255 (dB) | 0.17 | 0.25 (ss_cold, code 0) | 0.5 or less |
+| Centre move from full gain at any step (%) | 0.030 | 0.10 (ss_hot, code 0) | 0.5 or less |
+| Worst S11 at any step, 200 to 512 MHz (dB) | -16.4 | -14.0 (ff_cold) | -10 or better |
+| Least rejection at any step (dB) | 15.5 | 15.2 (ff_cold, code 0) | at least 10 |
+| Safe input at g = 3, codes 0, 128, 255 (dBm) | 1.8 | -5.4 (ff_cold) | -6 or more |
+| Settling after a step edge, code 128 (us) | 0.125 | 0.135 (ss_cold) | 0.5 or less |
+| Test-mode count at g = 3, codes 0 and 255 (%) | 0.23 | 0.67 (ss_cold, code 0) | within 5 |
+| Largest test-mode terminal pair at g = 3, code 0 (V) | 1.60 | 1.80 (ff_cold) | 1.98 or less |
+| Model steps against the transistors, code 128 (dB) | 0.00001 | 0.0002 (ss_hot) | 0.3 or less |
 
 The array alone (array_c, `signoff run signoff/tune_array.toml`) gives a
 ratio of 10.50 at tt and 9.87 at ff_cold, from the CI run at commit ce831cc;
-the array has not changed since. The stretch NF row is missed at ss_hot (5.19 dB
-against 4.6 dB), and the stretch row safe_input_edges at code 0.
+the array has not changed since. The stretch NF row is missed at ss_hot (5.14 dB
+against 4.6 dB), and the stretch row safe_input_edges at code 0. The stretch
+row selftest_low_voltage_edge prints the test-mode terminal pair at g = 3 and
+code 255, where the board's mixer switch reads 2.11 V at ff_cold, at full gain
+as well.
 
-The oscillator pair has changed since that run. Its coupling MIMs have their
-bottom plates on the tank, each gate carries 25 fF of estimated drawn wiring,
-and a code5 step adds two mirror units of tail current for codes 32 to 63.
-The figures below come from `signoff sim` at commit 476e424, on the schematic
-cells with the extracted array: model at each corner, selftest at codes 0, 128
-and 255 at each corner and at code 0 and 105 C, and rx_ac at code 0 at
-ss_hot. The whole `signoff run` has not been repeated on it, so the tables
-above still describe commit 838de04.
-
-| Corner | Least loop gain (model) | Count error, codes 0 / 128 / 255 (%) | Swing at code 0 (V) | Test-mode offset at code 0 (%) | Model centre against transistors (%) | Deepest crossing (dB, model) |
-|---|---|---|---|---|---|---|
-| tt | 2.85 (code 191) | 0.48 / 0.06 / 1.24 | 0.471 | +0.726 | 0.022 | 0.41 |
-| ss_hot | 2.21 (code 191) | 0.35 / 0.16 / 0.02 | 0.529 | +0.663 | 0.019 | 0.54 |
-| ss_cold | 2.46 (code 191) | 0.88 / 0.11 / 0.03 | 0.384 | +0.831 | 0.019 | 0.50 |
-| ff_cold | 3.91 (code 191) | 0.41 / 0.19 / 0.39 | 0.436 | +0.704 | 0.023 | 0.30 |
-
-The centre frequency falls at every code step at every corner. At code 63,
-the slow end of the code5 step, the model gives 2.38 at ss_hot. At code 0,
-ff_cold and 105 C the swing is 0.629 V a side and the largest test-mode
-terminal pair 1.945 V (the mixer switch), as before. At code 32, where the
-code5 step first applies, the same conditions give 0.569 V and 1.907 V
-(a selftest run outside the rows). Code 0 lies at 524.6 MHz at ss_hot
-(rx_ac), 0.9 MHz lower than before because of the bottom plates on the tank.
-The largest code 0 offset, +0.831 % at ss_cold, stays below the +0.842 %
-from which COUNT_TOP_MIN was derived.
+The code5 tail step raised the least loop gain at ss_hot from 2.07 (code 63)
+to 2.21, now at code 191. At code 63 the model gives 2.38 at ss_hot. At code
+32, where the code5 step first applies, ff_cold and 105 C give 0.569 V of
+swing a side and 1.907 V on the largest test-mode terminal pair. These two
+figures are from `signoff sim` at commit 476e424 (model at ss_hot, and a
+selftest run outside the rows), not from the sign-off run.
 
 The imbalance row sees MOS mismatch and the drawn array's own asymmetry, not
 MIM unit mismatch. The kit models MIM process spread with one global
@@ -176,35 +174,41 @@ parallel switch fingers one mismatch draw.
 
 The corner crossings, run outside CI on the extracted array with the
 oscillator pair of 60 um (commit 873a33e), are recorded in doc/crossings.rst.
-They were not run again after the pair was widened.
+That table describes the earlier circuit: it was not run again after the pair
+was widened, the code5 step was added or the gain steps were built, and it is
+to be rerun on the drawn core.
 
 ## Input resistance
 
 The specification's input stage has 1/gm of 25 ohm a side. Beatank's input
 devices have 1/(gm+gmb) of 17.7 ohm at tt (15.3 ohm at ff_cold, 20.6 ohm at
-ss_hot and 21.0 ohm at ss_cold), which is a departure from that description.
+ss_hot and 21.0 ohm at ss_cold, figures from before the gain steps), which is
+a departure from that description.
 The reason is noise at ss_hot. There gm+gmb falls with the high resistor
 corner and 105 C while the devices are hotter than the 290 K source, and the
 same devices biased for about 24 ohm at tt give 5.97 dB at code 255 on the
 schematic array, above the 5.5 dB limit. The cost is return loss at the fast
-cold corner, where the input resistance is lowest: S11 is -12.3 dB at ff_cold
+cold corner, where the input resistance is lowest: S11 was -12.3 dB at ff_cold
 against -18.3 dB for the 24 ohm bias. The 24 ohm bias would also take 1.8 mA
 less. The 1/(gm+gmb) values and the figures for the 24 ohm bias come from
 scratch ngspice runs on the schematic array, made while the input devices of
 commit 4002e32 were chosen and not kept in the project. The S11 of -12.3 dB
-is from the sign-off run at commit 838de04 (Results above).
+is from the sign-off run at commit 838de04. Since the gain steps the input
+devices' reference sees their drain voltage, and the input resistance is
+about 1.5 ohm higher at every corner (table below), which gives -14.1 dB at
+ff_cold.
 
 rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
 centre. It is taken from the pin voltage and the source's current, so it
 includes the choke and the pad capacitance on the pin. The figures are from
-the sign-off run at commit 838de04, on transistors with the extracted array.
+the sign-off run at commit aec2910, on transistors with the extracted array.
 
 | Corner | rin_ohm, code 0 | code 128 | code 255 | Worst S11, code 0 / 128 / 255 (dB) |
 |---|---|---|---|---|
-| tt | 18.05 | 18.07 | 18.03 | -15.12 / -14.98 / -14.98 |
-| ss_hot | 20.85 | 20.98 | 20.97 | -19.03 / -18.67 / -18.67 |
-| ss_cold | 21.17 | 21.36 | 21.35 | -19.48 / -19.14 / -19.15 |
-| ff_cold | 15.76 | 15.71 | 15.66 | -12.38 / -12.31 / -12.31 |
+| tt | 19.01 | 19.38 | 19.42 | -16.58 / -16.56 / -16.56 |
+| ss_hot | 22.07 | 22.92 | 22.99 | -19.53 / -19.41 / -19.41 |
+| ss_cold | 21.40 | 21.93 | 21.98 | -19.48 / -19.46 / -19.46 |
+| ff_cold | 16.98 | 17.24 | 17.27 | -14.14 / -14.13 / -14.13 |
 
 ## Largest safe input
 
@@ -212,33 +216,38 @@ Under a large input the tank swings far above the supply before the gain
 compresses, so the absolute maximum input is set by device voltage. p1db
 steps a tone at the code's centre from -40 to 0 dBm and prints, for every
 step, the largest voltage across a terminal pair of the devices on the tank
-and the input in receive mode: the cascodes, the common-gate devices, the
-oscillator pair, the array's off switches, the limiter's input devices and
+and the input in receive mode: the cascodes, the steering units, the
+common-gate devices, the oscillator pair, the array's off switches, the limiter's input devices and
 the board's mixer switches. safe_dbm is the available power at which that
 voltage first reaches 1.98 V. An array switch that is on, and the limiter's
 input clamp, have their gates at vdd against a drain that their own channel
 holds at vss, so they read the supply plus a few tens of millivolts of ripple
 whatever the input. They are printed apart as on_switch_max_v and left out of
-safe_dbm. The table is from p1db in the sign-off run at commit 838de04, on
-transistors with the extracted array.
+safe_dbm. A steering twin's drain sits at vdd and its gate at a driver
+level, so its drain-to-gate pair is a logic level and is left out too. The
+table is from p1db at full gain and p1db_low at g = 3 in the sign-off run at
+commit aec2910, on transistors with the extracted array. p1db_low raises the
+power steps by 18 dB and fails unless a step reaches the limit.
 
-| Corner | safe_dbm, code 0 | code 128 | code 255 |
-|---|---|---|---|
-| tt | -20.5 | -14.2 | -11.5 |
-| ss_hot | -20.1 | -12.2 | -9.4 |
-| ss_cold | -20.5 | -12.9 | -10.0 |
-| ff_cold | -20.8 | -16.2 | -13.7 |
+| Corner | safe_dbm, code 0 | code 128 | code 255 | At g = 3, code 0 / 128 / 255 |
+|---|---|---|---|---|
+| tt | -19.9 | -13.7 | -10.9 | 1.9 / 1.8 / 1.8 |
+| ss_hot | -19.0 | -10.9 | -7.7 | 4.2 / 5.7 / 5.7 |
+| ss_cold | -20.1 | -12.5 | -9.2 | 2.3 / 5.6 / 5.7 |
+| ff_cold | -20.3 | -15.7 | -13.1 | -5.4 / -5.4 / -5.4 |
 
 The project row safe_input holds safe_dbm at -18 dBm or more at code 128. The
 stretch row safe_input_edges prints codes 0 and 255, which gives the absolute
-maximum input of -20.8 dBm (code 0, ff_cold). Code 0, where the gain is
+maximum input of -20.3 dBm at full gain (code 0, ff_cold). At g = 3 a
+steering twin's drain-source voltage sets the limit at ff_cold, where vdd is
+highest. Code 0, where the gain is
 highest, stays below -18 dBm at every corner, with the oscillator pair's
 drain-to-gate voltage reaching the limit first.
 
-The curves below come from `make main` (rx_ac, rx_noise and the model at tt,
-on the extracted array, at commit 838de04).
+The curves below come from `make main` (rx_ac, rx_noise, the model and
+gain_steps at tt, on the extracted array, at commit PLOTCOMMIT).
 
-![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png) ![tuning](doc/tuning_tt.png)
+![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png) ![tuning](doc/tuning_tt.png) ![gain steps](doc/gain_steps_tt.png)
 
 ## Self-test sequencer
 
@@ -270,16 +279,19 @@ the oscillator pair at its tail step and each bit's on or off branch of the
 array, with a term for each pair of bits that the extracted array couples.
 beatank/blocks.py simulates those blocks at the corner that signoff sets,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and runs the whole circuit at
-codes 0, 128 and 255 for fc_err_pct. From the admittances the model gives
-every code's centre, gain, rejection, noise figure and test-mode loop gain,
-and writes the 256-code table that the datasheet's tuning curve is drawn
-from.
+codes 0, 128 and 255 for fc_err_pct, and at code 128 at each gain step for
+step_err_db. The input stage is simulated at each gain step, so the model
+takes each step's current fraction, and the input stage's own load on the
+tank, from the steering stage at the corner. From the admittances the model
+gives every code's centre, gain at each step, rejection, noise figure and
+test-mode loop gain, and writes the 256-code table that the datasheet's
+tuning curve is drawn from.
 
 ## Datasheet
 
 doc/datasheet.rst gives the pins, operating conditions, electrical
-characteristics over the corners, absolute maximum ratings, the tuning
-curve and the tester procedure.
+characteristics over the corners, the gain steps and their use with an AGC,
+absolute maximum ratings, the tuning curve and the tester procedure.
 
 ## Tools
 
@@ -295,7 +307,7 @@ stands in signoff/pending.
 
 ## Use
 
-    make main        # receive benches and the model at typical, and the curves in doc/
+    make main        # receive benches, the model and the gain steps at typical, and the curves in doc/
     make layout      # build/gds/tune_array.gds from layout/tune_array.tcl
     make extracted   # Magic's extraction of the array and its merged copy for the benches
     make layout-png  # doc/tune_array_layout.png from the built GDS
@@ -307,8 +319,9 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit d9fb7e4 in a
-clean clone took 13 min 33 s and ended SIGNOFF PASS on both configurations.
+and its own wall time. On an 8-core machine its run at commit aec2910 in a
+clean clone took 29 min 5 s and ended SIGNOFF PASS on both configurations.
+The two configurations have run side by side since then.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
@@ -317,14 +330,13 @@ vdd are put in front of it for each run.
 ## Status
 
 The whole specification is built. The circuit is transistors, the tuning
-array is drawn and simulated from its extraction, the model, the sequencer
-with its benches and flow, the three planted faults of the whole circuit
-(bias start-up, oscillator tail step, sequencer decrease check) and the one
-of the array (a bottom-plate strap) are in, and `signoff run` ends SIGNOFF
-PASS on both configurations. signoff/pending holds no row of the
-specification. That verdict predates the doubling of the sequencer's
-window. Since then the sequencer's bench, reset test and flow have been run
-with `signoff sim`, and the planted decrease fault on the bench alone, but
-no whole sign-off run has been made. The stretch NF row is missed at
-ss_hot, and the stretch row safe_input_edges at code 0. Only the tuning array has a layout, so every other
-cell's figures come from its schematic.
+array is drawn and simulated from its extraction, and the model, the
+sequencer with its benches and flow, and the planted faults are in. Beyond
+the specification, the gain steps are built with their rows of the
+project's own (gain_step, step_fc, step_s11, step_rej, safe_low,
+step_settle, selftest_low, selftest_low_voltage and model_step) and their
+planted fault, a stuck group 2 decode (tests/faults/gain_group2_stuck.patch),
+which gain_step catches. signoff/pending holds no row. The stretch NF row is
+missed at ss_hot, and the stretch rows safe_input_edges at code 0 and
+selftest_low_voltage_edge at code 255. Only the tuning array has a layout, so
+every other cell's figures come from its schematic.
