@@ -669,11 +669,12 @@ Estimated or not modelled
 Curves
 ------
 
-The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise
-and the model bench at tt on the extracted array), and the layout picture by
-`make layout-png`.
+The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise,
+the model bench and gain_steps at tt on the extracted array) at commit
+0938a49, and the layout picture by `make layout-png`.
 
 .. image:: gain_tt.png
 .. image:: s11_tt.png
 .. image:: nf_tt.png
+.. image:: gain_steps_tt.png
 .. image:: tune_array_layout.png
