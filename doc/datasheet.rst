@@ -126,7 +126,7 @@ tuning array is simulated from its extracted layout (Magic, capacitance only)
 and every other cell from its schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit aec2910, on transistors with the extracted array:
+Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit be5c8f1, on transistors with the extracted array:
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ and the receive power is the same at every step. In test mode, or with EN
 low, every group steers to the cascode and the pins are ignored.
 
 The table gives each step's figures at code 128 from gain_steps, p1db and
-p1db_low in `signoff run signoff/beatank.toml` at commit aec2910, on
+p1db_low in `signoff run signoff/beatank.toml` at commit be5c8f1, on
 transistors with the extracted array. Gain is the loss from full gain at the
 centre, NF is from .noise at that step's centre with the source at 290 K, and
 the safe input is the available power at which a probed terminal pair first
@@ -430,7 +430,7 @@ Absolute maximum ratings
      -
 
 The input ratings come from p1db and p1db_low in `signoff run
-signoff/beatank.toml` at commit aec2910, on transistors with the extracted array. The tank swings far
+signoff/beatank.toml` at commit be5c8f1, on transistors with the extracted array. The tank swings far
 above the supply before the gain compresses, so the input ratings are set by
 device voltage, not by compression. safe_dbm is the
 available power at which the largest probed terminal pair of a device on the
@@ -470,7 +470,7 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - 190.1
      - 0.125
 
-These are model figures from `signoff run signoff/beatank.toml` at commit aec2910. The model's centre meets the
+These are model figures from `signoff run signoff/beatank.toml` at commit be5c8f1. The model's centre meets the
 transistors within 0.023 % at codes 0, 128 and 255 at every corner.
 
 .. image:: tuning_tt.png
@@ -614,7 +614,7 @@ frequency over the receive centre, less 1).
 
 These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04,
 before the gain steps and the code5 tail step. The selftest runs of the
-sign-off run at commit aec2910 give a largest code 0 offset of +0.651 %
+sign-off run at commit be5c8f1 give a largest code 0 offset of +0.651 %
 (ss_cold), below the +0.842 % that the limit is derived from, so the limit
 was kept. A count over the window
 T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference

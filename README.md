@@ -96,11 +96,8 @@ Python module under $PYTHON_EXE) from the built GDS.
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` at commit
-aec2910, the clean-clone CI run, which ended SIGNOFF PASS (33 of 33 spec
-items, and the four planted faults caught). The row model_step had been
-dropped from the configuration at that commit by an editing slip and was
-put back afterwards, so its figure is the model bench's step_err_db as
-printed in the same run. The tuning array is simulated from its extraction
+be5c8f1, the clean-clone CI run, which ended SIGNOFF PASS (34 of 34 spec
+items, and the four planted faults caught). The tuning array is simulated from its extraction
 (Magic, capacitance only, parallel devices merged by
 layout/merge_parallel.py), and every other cell from its schematic. Model
 rows come from the Python model fed by block simulations at the same corner.
@@ -201,7 +198,7 @@ ff_cold.
 rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
 centre. It is taken from the pin voltage and the source's current, so it
 includes the choke and the pad capacitance on the pin. The figures are from
-the sign-off run at commit aec2910, on transistors with the extracted array.
+the sign-off run at commit be5c8f1, on transistors with the extracted array.
 
 | Corner | rin_ohm, code 0 | code 128 | code 255 | Worst S11, code 0 / 128 / 255 (dB) |
 |---|---|---|---|---|
@@ -226,7 +223,7 @@ whatever the input. They are printed apart as on_switch_max_v and left out of
 safe_dbm. A steering twin's drain sits at vdd and its gate at a driver
 level, so its drain-to-gate pair is a logic level and is left out too. The
 table is from p1db at full gain and p1db_low at g = 3 in the sign-off run at
-commit aec2910, on transistors with the extracted array. p1db_low raises the
+commit be5c8f1, on transistors with the extracted array. p1db_low raises the
 power steps by 18 dB and fails unless a step reaches the limit.
 
 | Corner | safe_dbm, code 0 | code 128 | code 255 | At g = 3, code 0 / 128 / 255 |
@@ -319,9 +316,9 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit aec2910 in a
-clean clone took 29 min 5 s and ended SIGNOFF PASS on both configurations.
-The two configurations have run side by side since then.
+and its own wall time. On an 8-core machine its run at commit be5c8f1 in a
+clean clone took 23 min 28 s and ended SIGNOFF PASS on both configurations,
+which run side by side.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
