@@ -24,22 +24,33 @@ test: rtl pytest rtl-test signoff
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# drawn tuning array, rebuilt every time from its script
-layout:
-	rm -f build/gds/tune_array.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tune_array.tcl < /dev/null
-	test -s build/gds/tune_array.gds
+# drawn blocks, one Magic script each, rebuilt every time from their scripts
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-# layout picture in doc/, generated from the built GDS
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	rm -f build/gds/$*.gds
+	@mkdir -p build/logs
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/logs/layout_$*.log 2>&1 \
+		|| { tail -20 build/logs/layout_$*.log; exit 1; }
+	test -s build/gds/$*.gds
+
+# layout pictures in doc/, generated from the built GDS
 PYTHON_EXE ?= python3
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/gds/tune_array.gds doc/tune_array_layout.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Magic's extraction with its parallel fingers and units merged, which the
 # whole-circuit benches simulate
 extracted: layout
-	signoff extract signoff/tune_array.toml tune_array
-	$(PYTHON) layout/merge_parallel.py build/extracted/tune_array.spice build/extracted/tune_array_merged.spice
+	$(MAKE) -j $(words $(DRAWN)) $(addprefix extracted-,$(DRAWN))
+
+extracted-%:
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice build/extracted/$*_merged.spice
 
 # the configurations run side by side, each into its own log, printed in turn
 signoff: rtl extracted
