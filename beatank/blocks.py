@@ -41,7 +41,7 @@ SENSE_OHMS = 1.0
 # the board fixture split into the parts that the model adds up
 BOARD_PARTS = {
     "board_input": ("Esp", "Esn", "Rsp", "Rsn", "Ccp", "Ccn",
-                    "Lkp", "Rkp", "Ckp", "Lkn", "Rkn", "Ckn", "Cpip", "Cpin"),
+                    "Lkp", "Rkp", "Ckp", "Lkn", "Rkn", "Ckn", "Cpip", "Cpin", "Rstp", "Rstn"),
     "board_inductor": ("Ltp", "Rtp", "Rpp", "Ltn", "Rtn", "Rpn"),
     "board_pads": ("Cpop", "Cpon"),
     "board_mixer": ("Vmix", "XCmp", "XSap", "XSbp", "Rap", "Rbp",
@@ -265,13 +265,14 @@ def lna_deck(header, netlist, parts):
         steering = " ".join(f"{line}_{tag}" for line in ("s1", "s2", "s4", "d1", "d2", "d4"))
         return [
             bias(tag, mode),
-            f"xlna_{tag} rf_inp_{tag} rf_inn_{tag} out_p_{tag} out_n_{tag} vbcg_{tag} vbcas_{tag} vbst_{tag} "
+            f"xlna_{tag} cell_inp_{tag} cell_inn_{tag} out_p_{tag} out_n_{tag} vbcg_{tag} vbcas_{tag} vbst_{tag} "
             f"{steering} vdd 0 lna_cg",
             f"xgp_{tag} g0_{tag} g1_{tag} vdd 0 gainpins gain={step}",
             f"xgd_{tag} g0_{tag} g1_{tag} rx_on_{tag} vbst_{tag} {steering} 0 gain_driver",
             f"xtail_{tag} vdd vdd itail_{tag} 0 0 0 osc_on_{tag} vdd 0 osc_pair",
             instance(f"xin_{tag}", "board_input", parts,
-                     {"emf": emf, "rf_inp": f"rf_inp_{tag}", "rf_inn": f"rf_inn_{tag}", "vss": "0"}),
+                     {"emf": emf, "rf_inp": f"rf_inp_{tag}", "rf_inn": f"rf_inn_{tag}",
+                      "cell_inp": f"cell_inp_{tag}", "cell_inn": f"cell_inn_{tag}", "vss": "0"}),
         ]
 
     body, names = [], []

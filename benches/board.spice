@@ -1,4 +1,4 @@
-.subckt board emf rf_inp rf_inn out_p out_n vdd vss
+.subckt board emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd vss
 
 * balanced 50 ohm source, driven single-ended at emf
 * its resistors are noiseless, so that noise benches add the 290 K source noise themselves
@@ -18,6 +18,11 @@ Rkn kn vss 2
 Ckn rf_inn vss 90f
 Cpip rf_inp vss 0.3p
 Cpin rf_inn vss 0.3p
+
+* on-chip straps of the input stage, pin to cell, source path and gate path of
+* each side in series, noisy, at the drawn stage's budget of 1 ohm and 0.5 ohm
+Rstp rf_inp cell_inp 1.5
+Rstn rf_inn cell_inn 1.5
 
 * centre-tapped tank, 15 nH a half, q of 30 at 320 MHz
 Ltp vdd tlp 15n

@@ -22,8 +22,8 @@ ren ens en 1k
 vtest tests 0 0
 rtest tests test 1k
 
-xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
+xboard emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd 0 board
+xdut cell_inp cell_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
 xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
@@ -37,7 +37,7 @@ echo $&fc_hz > ftone.txt
 alterparam ftone = $&fc_hz
 reset
 
-save vdd emf out_p out_n rf_inp rf_inn xdut.vbcg xdut.vbcas xdut.xlna.xp xdut.xlna.xn xdut.xlna.cp xdut.xlna.cn
+save vdd emf out_p out_n rf_inp rf_inn cell_inp cell_inn xdut.vbcg xdut.vbcas xdut.xlna.xp xdut.xlna.xn xdut.xlna.cp xdut.xlna.cn
 + xdut.vbst xdut.s1 xdut.s2 xdut.s4 xdut.d1 xdut.d2 xdut.d4
 + xdut.xosc.gp xdut.xosc.gn xdut.xosc.tail
 + xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.b4 xdut.b5 xdut.b6 xdut.b7
@@ -61,7 +61,7 @@ define pair3(d, g, s) larger(larger(abs(d-g), abs(d-s)), abs(g-s))
 
 * cascodes and common-gate devices
 let cascode = larger(pair3(v(out_p), v(xdut.vbcas), v(xdut.xlna.cp)), pair3(v(out_n), v(xdut.vbcas), v(xdut.xlna.cn)))
-let common_gate = larger(pair3(v(xdut.xlna.xp), v(xdut.vbcg), v(rf_inp)), pair3(v(xdut.xlna.xn), v(xdut.vbcg), v(rf_inn)))
+let common_gate = larger(pair3(v(xdut.xlna.xp), v(xdut.vbcg), v(cell_inp)), pair3(v(xdut.xlna.xn), v(xdut.vbcg), v(cell_inn)))
 
 * steering units, their gates at vbst, s1 s2 s4 or d1 d2 d4, the twins' drains at vdd
 * A twin's drain and gate sit at vdd and at a driver level, neither of which the

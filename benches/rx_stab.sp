@@ -11,8 +11,8 @@ vtest tests 0 0
 rtest tests test 1k
 vs emf 0 dc 0
 
-xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
+xboard emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd 0 board
+xdut cell_inp cell_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
 xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload

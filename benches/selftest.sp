@@ -16,8 +16,8 @@ rtest tests test 1k
 * its spectrum has no null below 2.5 GHz
 vs emf 0 pwl(0 0 20n 0 20.1n 50m 20.3n 50m 20.4n 0)
 
-xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
+xboard emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd 0 board
+xdut cell_inp cell_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 codepins code={code}
 xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload

@@ -17,8 +17,8 @@ vg gs 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.3u {vdd} 1.301u 0)
 rg0 gs g0 1k
 rg1 gs g1 1k
 
-xboard emf rf_inp rf_inn out_p out_n vdd 0 board
-xdut rf_inp rf_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
+xboard emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd 0 board
+xdut cell_inp cell_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk bias_ok vdd 0 beatank
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
 xclk osc_clk vdd 0 clkload
 

@@ -276,7 +276,7 @@ def test_broken_block_output_fails_the_command(tmp_path, capsys, name, how):
 def test_board_parts_cover_the_board():
     parts = blocks.board_parts()
     assert parts["board_inductor"][0] == ["out_p", "out_n", "vdd"]
-    assert parts["board_input"][0] == ["emf", "rf_inp", "rf_inn", "vss"]
+    assert parts["board_input"][0] == ["emf", "rf_inp", "rf_inn", "cell_inp", "cell_inn", "vss"]
     assert "Rtp tlp out_p 0.5" in parts["board_inductor"][1]
 
 
