@@ -3,6 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all main plots test pytest layout layout-png extracted signoff crossings clean
+.PHONY: crossing-selftest-hot crossing-selftest-cold crossing-rx_ac crossing-rx_noise crossing-gain_steps crossing-blocks
 
 all: main
 
@@ -63,12 +64,30 @@ signoff: rtl extracted
 	  [ "$$(cat build/logs/signoff_$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
-# shortest bench of each block at the crossed corners, outside CI
+# shortest bench of each block at the crossed corners, outside CI; each run
+# is its own target, so that make -k carries on past a missed row and still fails
 CROSSINGS := ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
 JOBS ?= 4
-crossings: rtl extracted
-	signoff sim benches/crossings.toml rx_ac rx_noise selftest bias_start limiter_prescaler \
-		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+CROSS := signoff sim benches/crossings.toml -j $(JOBS)
+crossings: crossing-selftest-hot crossing-selftest-cold crossing-rx_ac crossing-rx_noise \
+	crossing-gain_steps crossing-blocks
+
+# the self-test rows' own points (the lowest gain step, 105 C) are left out by
+# holding gain and each crossing's temperature
+crossing-selftest-hot: rtl extracted
+	$(CROSS) --corner ff_hot_low,ss_hot_rc_low selftest --at code=0,255 --at gain=0 --at temp=105 \
+		--out build/crossings/selftest_hot
+crossing-selftest-cold: rtl extracted
+	$(CROSS) --corner ff_cold_rc_high selftest --at code=0,255 --at gain=0 --at temp=-40 \
+		--out build/crossings/selftest_cold
+crossing-rx_ac: extracted
+	$(CROSS) --corner $(CROSSINGS) rx_ac --at code=0,255 --out build/crossings/rx_ac
+crossing-rx_noise: extracted
+	$(CROSS) --corner $(CROSSINGS) rx_noise --at code=255 --out build/crossings/rx_noise
+crossing-gain_steps: extracted
+	$(CROSS) --corner $(CROSSINGS) gain_steps --at code=128 --out build/crossings/gain_steps
+crossing-blocks: extracted
+	$(CROSS) --corner $(CROSSINGS) bias_start limiter_prescaler --out build/crossings/blocks
 
 clean:
 	rm -rf build
