@@ -48,20 +48,4 @@ XM18 tail code5 t5a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 XM19 t5a low_quarter t5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xm18
 XM20 t5 itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 0.2 mA, code 63 level with code 31
 
-* estimated wiring
-Cwgp gp vss 5f
-Cwgn gn vss 5f
-Cwt tail vss 10f
-
-* estimated drawn gate parasitics
-* strap: about 100 um of met2 from the mim past the other device's drain, taken to vss
-Cwsp gp vss 15f
-Cwsn gn vss 15f
-* gate resistor: heads, contacts and met1 to the strap; the kit's model holds the body
-Cwrp gp vss 10f
-Cwrn gn vss 10f
-* coupling mims' bottom plates, now on the tank
-Cwbp out_p vss 7f
-Cwbn out_n vss 7f
-
 .ends osc_pair
