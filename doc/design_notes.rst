@@ -231,6 +231,36 @@ Code5 step short of its two units at ss_hot.
   the mirror device 0.54 V, as much as the code6 leg has, and a step of
   0.213 mA (the same deck on the cells of commit 476e424).
 
+Oscillator pair layout
+----------------------
+
+Tail mirror of 1 um units moved the tail currents by up to 1.7 %.
+  The base step (xm9, 17 um in 8 fingers) is no whole number of the
+  reference's 2 um units. Drawn as 1 um units throughout (2, 17, 10, 14 and 4
+  fingers), the mirror would have given a row that is the mirror image of
+  itself about the reference, but an operating-point deck outside signoff,
+  with the pair's drains at vdd and 100 uA into itail, gave tail currents 1.3 %
+  above the schematic's at tt (0.911 mA to 0.922 mA at code 0) and 1.7 % above
+  at ss_hot, where at most 1 % was allowed. Fix: the schematic keeps its sizes.
+  The row holds the reference's 2 um finger, the 2 um fingers of the three
+  code steps and the base step's 8 fingers of 2.125 um. The code6 and code7
+  steps have odd counts, so the row cannot be symmetric. Instead each step's
+  fingers are placed so that their positions, counted from the reference in
+  the middle, add up to zero, which holds every ratio under a linear gradient.
+
+Met1 below its least area on the pair's gate contacts (met1.6).
+  At l = 0.15 um the kit's generator puts the poly contacts of a multi-finger
+  device alternately at the top and the bottom, and the met1 of a contact that
+  is not strapped is 0.067 um2 against 0.083 um2 (Magic and KLayout). Fix: a
+  poly bar over the top joins each group's fingers, the top contacts are
+  strapped in met1, and the unused bottom contacts, and those of the dummies,
+  are grown to 0.29 um by 0.36 um.
+
+out_n strap 0.395 um from the top plate of xc1 (met4.5b).
+  Met4 wider than 3 um needs 0.4 um of space, and the coupling MIM's top-plate
+  met4 is about 15 um wide. Fix: the out_n strap stops 0.12 um shorter, and its
+  via3 onto the bottom plate moves with it.
+
 Bias
 ----
 
