@@ -261,6 +261,16 @@ out_n strap 0.395 um from the top plate of xc1 (met4.5b).
   met4 is about 15 um wide. Fix: the out_n strap stops 0.12 um shorter, and its
   via3 onto the bottom plate moves with it.
 
+make extracted-osc_pair failed once signoff/osc_pair.toml named the merged netlist.
+  With extracted set, `signoff extract` writes the named netlist in place of
+  Magic's, so layout/merge_parallel.py read a netlist that was already merged
+  and refused it, and in a clean build the named file would not exist yet.
+  Fix: the pair's own configuration simulates Magic's netlist, whose 124
+  devices keep pair_alone at a few seconds a corner, and only
+  signoff/beatank.toml reads the merged copy. pair_alone gave the same
+  loop_gain on both netlists to six digits at every corner, which also shows
+  that the merge, with vss as the source side, keeps this cell as drawn.
+
 Bias
 ----
 
