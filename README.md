@@ -124,7 +124,7 @@ prints loop_gain, the pair's negative conductance over that copy's loss, and
 loop_gain_base for the base step alone, which gates nothing. The planted
 fault, tests/faults/layout_code7_unit_on_code6.patch, puts one finger of the
 code7 step on the code6 line, and LVS must fail on it. The figures below
-come from `signoff run signoff/osc_pair.toml` at commit COMMIT, on the
+come from `signoff run signoff/osc_pair.toml` at commit 8a75262, on the
 extracted layout (osc_pair.area_um2 = 5,410 um2, osc_pair.wiring_fF = 325 fF).
 
 | Corner | Resonance at code 63 (MHz) | Tank loss, differential (mS) | loop_gain | loop_gain_base |
@@ -141,8 +141,10 @@ schematic had estimated for each gate. On the schematic with no wiring the
 bench gives 2.48 at ss_hot (`signoff sim` with `--schematic`).
 signoff/beatank.toml gives osc_pair its layout as it does the array, and the
 whole-circuit benches read build/extracted/osc_pair_merged.spice. On that
-circuit, `signoff sim` at commit COMMIT gave these figures against the ones
-with the pair's schematic and its estimated wiring:
+circuit, `signoff sim` at commit 8d1d861 (model at ss_hot, selftest at
+ff_cold, rx_ac at ss_hot) gave these figures. The schematic column, with the
+pair's estimated wiring, is from the model and selftest runs at commit
+476e424 and from the sign-off run at commit be5c8f1 for rx_ac.
 
 | Figure | Drawn pair | Schematic pair | Limit |
 |---|---|---|---|
