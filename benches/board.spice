@@ -19,10 +19,11 @@ Ckn rf_inn vss 90f
 Cpip rf_inp vss 0.3p
 Cpin rf_inn vss 0.3p
 
-* on-chip straps of the input stage, pin to cell, source path and gate path of
-* each side in series, noisy, at the drawn stage's budget of 1 ohm and 0.5 ohm
-Rstp rf_inp cell_inp 1.5
-Rstn rf_inn cell_inn 1.5
+* on-chip straps of the input stage, pin to cell, noisy: each side's source
+* path and gate path in series, from the squares of the drawn stage's straps
+* (0.265 and 0.422 ohm for rf_inp, 0.273 and 0.422 ohm for rf_inn)
+Rstp rf_inp cell_inp 0.687
+Rstn rf_inn cell_inn 0.695
 
 * centre-tapped tank, 15 nH a half, q of 30 at 320 MHz
 Ltp vdd tlp 15n

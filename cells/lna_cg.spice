@@ -50,19 +50,19 @@ XTN7 vdd d4 xn vss sky130_fd_pr__nfet_01v8 w=10 l=0.7 nf=2 ad=2.9 as=1.45 pd=21.
 XM2P out_p vbcas cp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 XM2N out_n vbcas cn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 
-* gate decoupling, 5 pF each
-XC1 vbcg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2 vbcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3 vbst vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* estimated wiring
-Cwxp xp vss 10f
-Cwxn xn vss 10f
-Cwcp cp vss 10f
-Cwcn cn vss 10f
-Cwop out_p vss 30f
-Cwon out_n vss 30f
-Cwip rf_inp vss 30f
-Cwin rf_inn vss 30f
+* gate decoupling, 5 pF each, four 25 um units since the kit's MIM is at
+* most 30 um on a side
+XC1A vbcg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1B vbcg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1C vbcg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1D vbcg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2A vbcas vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2B vbcas vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2C vbcas vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2D vbcas vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC3A vbst vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC3B vbst vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC3C vbst vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC3D vbst vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends lna_cg
