@@ -21,9 +21,9 @@ Cpin rf_inn vss 0.3p
 
 * on-chip straps of the input stage, pin to cell, noisy: each side's source
 * path and gate path in series, from the squares of the drawn stage's straps
-* (0.265 and 0.422 ohm for rf_inp, 0.273 and 0.422 ohm for rf_inn)
-Rstp rf_inp cell_inp 0.687
-Rstn rf_inn cell_inn 0.695
+* (0.186 and 0.443 ohm for rf_inp, 0.194 and 0.443 ohm for rf_inn)
+Rstp rf_inp cell_inp 0.629
+Rstn rf_inn cell_inn 0.637
 
 * centre-tapped tank, 15 nH a half, q of 30 at 320 MHz
 Ltp vdd tlp 15n

@@ -19,7 +19,7 @@ set channel 4.4
 # gate straps at both row ends, source and drain spines about the centre
 set strap_x {48.4 51.4}
 set source_spine {2.0 10.0}
-set drain_spine {12.0 16.0}
+set drain_spine {13.0 15.0}
 set ring_x 52.6
 set vbcg_y 30.0
 
@@ -46,18 +46,19 @@ set mim_half 27.46
 # met4 to met5             via4             87 cuts                   0.004
 # spine to the buses       via3             72 cuts a bus, 5 buses    0.010
 # channel buses            met3             42 (92.6 x 2.2 um) each   0.029
-# stripes to the buses     via2, met2, via1 5 cuts, 10.8, 3 cuts      0.018
-# source contacts          met1, mcon, licon 2.6, 7 cuts, 7 cuts      0.143
-# total                                                               0.265 / 0.273
+# stripes to the buses     via2, met2, via1 5 cuts, 10.8, 3 cuts      0.009
+# source contacts          met1, mcon, licon 2.6, 7 cuts, 7 cuts      0.073
+# total                                                               0.186 / 0.194
 #
 # gate path, from the decoupling
 # decap to the straps      via4, met5       182 and 7 cuts, 0.54      0.036
-# straps, both row ends    met2 to met4     21 (62 x 3 um)            0.019
-# straps to the bars       via1             56 cuts a bar end         0.003
-# gate bars, 16            met1             41 (100 x 2.46 um) each   0.030
+# straps, both row ends    met2 to met4     24 (72 x 3 um)            0.019
+# bars, source side, 8     met1, via1       41 (100 x 2.46 um), 56    0.066
+# bars, drain side, 8      met1, via1       178 (100 x 0.56 um), 8    0.302
+# both bar sets in parallel                                           0.054
 # fingers, 384             poly, licon,     7.1 and 2 x 0.79, 2 cuts  0.334
 #                          mcon             and 2 cuts, 128 a finger
-# total                                                               0.422
+# total                                                               0.443
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -130,25 +131,34 @@ proc channel_low {c} {
     expr {($c - 1) * $row_pitch + 1.95}
 }
 
+# drain buses are narrow and clear of the gate bars
 proc bus_range {c bus} {
     global channel
     set low [channel_low $c]
+    set high [expr {$low + $channel}]
+    if {$c % 2} {
+        if {$bus == 1} {
+            return [list [expr {$low + 0.3}] [expr {$low + 1.3}]]
+        }
+        return [list [expr {$high - 1.3}] [expr {$high - 0.3}]]
+    }
     if {$bus == 1} {
         return [list [expr {$low - 0.55}] [expr {$low + 1.65}]]
     }
-    list [expr {$low + $channel - 1.65}] [expr {$low + $channel + 0.55}]
+    list [expr {$high - 1.65}] [expr {$high + 0.55}]
 }
 
 load lna_cg
 
 # stripes of one row: x, device (a = XM1P, b = XM1N) and terminal
-# the source takes the middle of each finger pair, so that rf_inp and rf_inn
-# stripes never stand side by side and the input junction is the smaller one
+# the drain takes the middle of each finger pair, which halves the drain
+# stripes and keeps the stripes of xp and xn apart, since capacitance on the
+# drains costs far more noise figure than on the inputs
 set stripes {}
 for {set j 0} {$j < $pairs} {incr j} {
     set x [expr {($j - 23) * $pitch}]
     set device [expr {$j % 2 ? "a" : "b"}]
-    lappend stripes [expr {$x - 0.64}] $device d $x $device s [expr {$x + 0.64}] $device d
+    lappend stripes [expr {$x - 0.64}] $device s $x $device d [expr {$x + 0.64}] $device s
 }
 lappend stripes [expr {-$single_x - 0.32}] a s [expr {-$single_x + 0.32}] a d
 lappend stripes [expr {$single_x - 0.32}] a d [expr {$single_x + 0.32}] a s
@@ -187,14 +197,15 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# channel buses and taps, and met1 gate bars from the gate contacts of each
-# row out over the channel to the straps, each under 3 um so that the stripes
-# keep the narrow spacing
+# channel buses and taps, and met1 gate bars along the gate contacts of each
+# row to the straps; over the source channels the bars widen to 2.46 um,
+# under 3 um so that the stripes keep the narrow spacing
 set bus_end [expr {$single_x + 0.7}]
 for {set c 0} {$c <= $rows} {incr c} {
     set low [channel_low $c]
     set high [expr {$low + $channel}]
-    foreach {a b} [list [expr {$low - 0.56}] [expr {$low + 1.9}] [expr {$high - 1.9}] [expr {$high + 0.56}]] {
+    set reach [expr {$c % 2 ? 0.0 : 1.9}]
+    foreach {a b} [list [expr {$low - 0.56}] [expr {$low + $reach}] [expr {$high - $reach}] [expr {$high + 0.56}]] {
         rect m1 [expr {-[lindex $strap_x 1]}] $a [lindex $strap_x 1] $b
         pair via1 [expr {[lindex $strap_x 0] + 0.2}] [expr {$a + 0.1}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$b - 0.1}]
     }
@@ -202,9 +213,14 @@ for {set c 0} {$c <= $rows} {incr c} {
         lassign [bus_range $c $bus] low high
         rect m3 -$bus_end $low $bus_end $high
     }
-    set low [expr {[channel_low $c] + 1.95}]
-    rect psubdiff [expr {-$ring_x - 0.3}] $low [expr {$ring_x + 0.3}] [expr {$low + 0.5}]
-    rect psubdiffcont [expr {-$ring_x + 1.0}] [expr {$low + 0.08}] [expr {$ring_x - 1.0}] [expr {$low + 0.42}]
+
+    # taps in the source channels only, which keeps every row within 5 um of
+    # one and the drains clear of them
+    if {$c % 2 == 0} {
+        set low [expr {[channel_low $c] + 1.95}]
+        rect psubdiff [expr {-$ring_x - 0.3}] $low [expr {$ring_x + 0.3}] [expr {$low + 0.5}]
+        rect psubdiffcont [expr {-$ring_x + 1.0}] [expr {$low + 0.08}] [expr {$ring_x - 1.0}] [expr {$low + 0.42}]
+    }
 }
 set cg_bottom [expr {[lindex [bus_range 0 1] 0] - 1.0}]
 set cg_top [expr {[lindex [bus_range $rows 2] 1] + 1.0}]
@@ -248,7 +264,7 @@ set units {
 }
 set gate_lines {on s1 s2 s4 t1 t2 t4}
 set gate_names {vbst s1 s2 s4 d1 d2 d4}
-set buses {xp xn vdd cp cn}
+set buses {xp vdd xn cp cn}
 
 proc steer_bus {net} {
     global buses steer_y
@@ -281,8 +297,9 @@ for {set k 0} {$k < $slots} {incr k} {
     set source x$side
     set drain [expr {[string index $kind 0] eq "t" ? "vdd" : "c$side"}]
 
-    # sources and drain up to the buses
-    foreach dx {-0.99 0 0.99} net [list $source $drain $source] {
+    # source in the middle, as the schematic's junctions have it, and drains
+    # up to the buses
+    foreach dx {-0.99 0 0.99} net [list $drain $source $drain] {
         set sx [expr {$x + $dx}]
         lassign [steer_bus $net] low high
         via1 [expr {$sx - 0.13}] [expr {$steer_y + 0.3}] [expr {$sx + 0.13}] [expr {$steer_y + 2.3}]
