@@ -42,23 +42,23 @@ set mim_half 27.46
 # power; the sides differ only in the distance from the pin to their bus
 #
 # source path              layer            squares or cuts           ohm
-# spine from the pin       met4 and met5    9.0 (72 x 8 um)           0.061 / 0.069
-# met4 to met5             via4             87 cuts                   0.004
-# spine to the buses       via3             72 cuts a bus, 5 buses    0.010
-# channel buses            met3             42 (92.6 x 2.2 um) each   0.029
-# stripes to the buses     via2, met2, via1 5 cuts, 10.8, 3 cuts      0.009
+# spine from the pin       met4 and met5    9.0 (71 x 8 um)           0.066 / 0.067
+# met4 to met5             via4             84 cuts                   0.005
+# spine to the buses       via3             36 cuts a bus, 8 buses    0.012
+# source buses             met3             72 (93 x 1.3 um) each     0.028
+# pads to the buses        via2, met2, via1 1 cut, 1.6, 1 cut         0.021
 # source contacts          met1, mcon, licon 2.6, 7 cuts, 7 cuts      0.073
-# total                                                               0.186 / 0.194
+# total                                                               0.205 / 0.206
 #
 # gate path, from the decoupling
 # decap to the straps      via4, met5       182 and 7 cuts, 0.54      0.036
 # straps, both row ends    met2 to met4     24 (72 x 3 um)            0.019
-# bars, source side, 8     met1, via1       41 (100 x 2.46 um), 56    0.066
-# bars, drain side, 8      met1, via1       178 (100 x 0.56 um), 8    0.302
-# both bar sets in parallel                                           0.054
+# bars, wide, 8            met1, via1       46 (100 x 2.16 um), 48    0.075
+# bars, narrow, 8          met1, via1       178 (100 x 0.56 um), 8    0.302
+# both bar sets in parallel                                           0.060
 # fingers, 384             poly, licon,     7.1 and 2 x 0.79, 2 cuts  0.334
 #                          mcon             and 2 cuts, 128 a finger
-# total                                                               0.443
+# total                                                               0.449
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -125,27 +125,25 @@ proc row_y {r} {
     expr {$r * $row_pitch}
 }
 
-# channel c lies between rows c - 1 and c, sources in even channels
+# channel c lies between rows c - 1 and c; even channels serve XM1P and odd
+# channels XM1N, so that no stripe passes under the other side's bus
 proc channel_low {c} {
     global row_pitch
     expr {($c - 1) * $row_pitch + 1.95}
 }
 
-# drain buses are narrow and clear of the gate bars
+# each row's source bus lies over its own edge, and the narrow drain bus in
+# the middle of the channel, so that the drain stripes run beside the sources
+# only inside the row
 proc bus_range {c bus} {
     global channel
     set low [channel_low $c]
     set high [expr {$low + $channel}]
-    if {$c % 2} {
-        if {$bus == 1} {
-            return [list [expr {$low + 0.3}] [expr {$low + 1.3}]]
-        }
-        return [list [expr {$high - 1.3}] [expr {$high - 0.3}]]
+    switch $bus {
+        s1 {return [list [expr {$low - 1.35}] [expr {$low - 0.05}]]}
+        d {return [list [expr {$low + 1.8}] [expr {$low + 2.6}]]}
+        s2 {return [list [expr {$high + 0.05}] [expr {$high + 1.35}]]}
     }
-    if {$bus == 1} {
-        return [list [expr {$low - 0.55}] [expr {$low + 1.65}]]
-    }
-    list [expr {$high - 1.65}] [expr {$high + 0.55}]
 }
 
 load lna_cg
@@ -181,49 +179,52 @@ for {set r 0} {$r < $rows} {incr r} {
         pair via3 [expr {[lindex $strap_x 0] + 0.2}] [expr {$y + 0.2}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$y + 1.0}]
     }
 
-    # each stripe to its bus: sources below an even row, drains above
+    # stripes: every stripe of XM1P leaves an even row downwards and an odd
+    # row upwards, XM1N's the other way; a source drops through a pad to the
+    # bus over its row's edge, a drain runs out to the channel's drain bus
     foreach {x device terminal} $stripes {
-        set down [expr {($terminal eq "s") == ($r % 2 == 0)}]
+        set down [expr {($device eq "a") == ($r % 2 == 0)}]
         set c [expr {$down ? $r : $r + 1}]
-        lassign [bus_range $c [expr {$device eq "a" ? 1 : 2}]] low high
-        if {$down} {
-            via1 [expr {$x - 0.13}] [expr {$y - 1.15}] [expr {$x + 0.13}] [expr {$y - 0.25}]
-            rect m2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$low + 0.05}]
-        } else {
-            via1 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$x + 0.13}] [expr {$y + 1.15}]
-            rect m2 [expr {$x - 0.16}] [expr {$y + 0.2}] [expr {$x + 0.16}] [expr {$high - 0.05}]
+        set sign [expr {$down ? -1 : 1}]
+        if {$terminal eq "s"} {
+            via1 [expr {$x - 0.13}] [expr {$y + $sign * 0.25}] [expr {$x + 0.13}] [expr {$y + $sign * 0.6}]
+            rect m2 [expr {$x - 0.16}] [expr {$y + $sign * 0.19}] [expr {$x + 0.16}] [expr {$y + $sign * 1.16}]
+            rect via2 [expr {$x - 0.14}] [expr {$y + $sign * 0.7}] [expr {$x + 0.14}] [expr {$y + $sign * 1.1}]
+            continue
         }
+        lassign [bus_range $c d] low high
+        via1 [expr {$x - 0.13}] [expr {$y + $sign * 0.25}] [expr {$x + 0.13}] [expr {$y + $sign * 1.15}]
+        rect m2 [expr {$x - 0.16}] [expr {$y + $sign * 0.2}] [expr {$x + 0.16}] [expr {$down ? $low + 0.05 : $high - 0.05}]
         rect via2 [expr {$x - 0.14}] [expr {$low + 0.15}] [expr {$x + 0.14}] [expr {$high - 0.15}]
     }
 }
 
 # channel buses and taps, and met1 gate bars along the gate contacts of each
-# row to the straps; over the source channels the bars widen to 2.46 um,
-# under 3 um so that the stripes keep the narrow spacing
+# row to the straps; each row's top bar widens to 2.16 um, under 3 um so
+# that the stripes keep the narrow spacing
 set bus_end [expr {$single_x + 0.7}]
 for {set c 0} {$c <= $rows} {incr c} {
     set low [channel_low $c]
     set high [expr {$low + $channel}]
-    set reach [expr {$c % 2 ? 0.0 : 1.9}]
-    foreach {a b} [list [expr {$low - 0.56}] [expr {$low + $reach}] [expr {$high - $reach}] [expr {$high + 0.56}]] {
+    foreach {a b} [list [expr {$low - 0.56}] [expr {$low + 1.6}] $high [expr {$high + 0.56}]] {
         rect m1 [expr {-[lindex $strap_x 1]}] $a [lindex $strap_x 1] $b
         pair via1 [expr {[lindex $strap_x 0] + 0.2}] [expr {$a + 0.1}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$b - 0.1}]
     }
-    foreach bus {1 2} {
+    foreach bus {s1 d s2} {
+        if {($bus eq "s1" && $c == 0) || ($bus eq "s2" && $c == $rows)} continue
         lassign [bus_range $c $bus] low high
         rect m3 -$bus_end $low $bus_end $high
     }
 
-    # taps in the source channels only, which keeps every row within 5 um of
-    # one and the drains clear of them
+    # taps in every other channel keep every row within 5 um of one
     if {$c % 2 == 0} {
         set low [expr {[channel_low $c] + 1.95}]
         rect psubdiff [expr {-$ring_x - 0.3}] $low [expr {$ring_x + 0.3}] [expr {$low + 0.5}]
         rect psubdiffcont [expr {-$ring_x + 1.0}] [expr {$low + 0.08}] [expr {$ring_x - 1.0}] [expr {$low + 0.42}]
     }
 }
-set cg_bottom [expr {[lindex [bus_range 0 1] 0] - 1.0}]
-set cg_top [expr {[lindex [bus_range $rows 2] 1] + 1.0}]
+set cg_bottom [expr {[channel_low 0] - 1.55}]
+set cg_top [expr {[channel_low $rows] + $channel + 1.55}]
 ring [expr {-$ring_x - 0.6}] $cg_bottom [expr {$ring_x + 0.6}] $cg_top
 
 # gate straps, met2 to met4
@@ -236,19 +237,19 @@ foreach layer {m2 m3 m4} {
 # source spines on met4 and met5, pins at the bottom
 set pin_y [expr {$cg_bottom - 4.0}]
 lassign $source_spine inner outer
-for {set c 0} {$c <= $rows} {incr c 2} {
-    lassign [bus_range $c 1] low high
-    rect via3 [expr {-$outer + 0.3}] [expr {$low + 0.2}] [expr {-$inner - 0.3}] [expr {$high - 0.2}]
-    lassign [bus_range $c 2] low high
-    rect via3 [expr {$inner + 0.3}] [expr {$low + 0.2}] [expr {$outer - 0.3}] [expr {$high - 0.2}]
+for {set c 0} {$c <= $rows} {incr c} {
+    set side [expr {$c % 2 ? 1 : -1}]
+    foreach bus {s1 s2} {
+        if {($bus eq "s1" && $c == 0) || ($bus eq "s2" && $c == $rows)} continue
+        lassign [bus_range $c $bus] low high
+        rect via3 [expr {$side * ($outer - 0.3)}] [expr {$low + 0.2}] [expr {$side * ($inner + 0.3)}] [expr {$high - 0.2}]
+    }
 }
-set top_p [lindex [bus_range $rows 1] 1]
-set top_n [lindex [bus_range $rows 2] 1]
+set spine_top [lindex [bus_range $rows s1] 1]
 foreach layer {m4 m5} {
-    rect $layer -$outer $pin_y -$inner $top_p
-    rect $layer $inner $pin_y $outer $top_n
+    pair $layer -$outer $pin_y -$inner $spine_top
 }
-for {set y [expr {$pin_y + 1.0}]} {$y < $top_p - 1.5} {set y [expr {$y + 2.5}]} {
+for {set y [expr {$pin_y + 1.0}]} {$y < $spine_top - 1.5} {set y [expr {$y + 2.5}]} {
     foreach x {3.4 6.0 8.6} {
         pair via4 [expr {$x - 0.6}] $y [expr {$x + 0.6}] [expr {$y + 1.2}]
     }
@@ -327,15 +328,14 @@ foreach kind $gate_lines {
 lassign $drain_spine inner outer
 lassign [steer_bus xp] low_p high_p
 lassign [steer_bus xn] low_n high_n
-rect m4 -$outer [lindex [bus_range 1 1] 0] -$inner $high_p
-rect m4 $inner [lindex [bus_range 1 2] 0] $outer $high_n
+rect m4 -$outer [lindex [bus_range 0 d] 0] -$inner $high_p
+rect m4 $inner [lindex [bus_range 1 d] 0] $outer $high_n
 rect via3 [expr {-$outer + 0.3}] [expr {$low_p + 0.2}] [expr {-$inner - 0.3}] [expr {$high_p - 0.2}]
 rect via3 [expr {$inner + 0.3}] [expr {$low_n + 0.2}] [expr {$outer - 0.3}] [expr {$high_n - 0.2}]
-for {set c 1} {$c <= $rows} {incr c 2} {
-    lassign [bus_range $c 1] low high
-    rect via3 [expr {-$outer + 0.3}] [expr {$low + 0.2}] [expr {-$inner - 0.3}] [expr {$high - 0.2}]
-    lassign [bus_range $c 2] low high
-    rect via3 [expr {$inner + 0.3}] [expr {$low + 0.2}] [expr {$outer - 0.3}] [expr {$high - 0.2}]
+for {set c 0} {$c <= $rows} {incr c} {
+    lassign [bus_range $c d] low high
+    set side [expr {$c % 2 ? 1 : -1}]
+    rect via3 [expr {$side * ($outer - 0.3)}] [expr {$low + 0.2}] [expr {$side * ($inner + 0.3)}] [expr {$high - 0.2}]
 }
 
 # cascodes, mirrored, sources down to their own buses and drains up to the tank
