@@ -21,9 +21,9 @@ Cpin rf_inn vss 0.3p
 
 * on-chip straps of the input stage, pin to cell, noisy: each side's source
 * path and gate path in series, from the squares of the drawn stage's straps
-* (0.205 and 0.449 ohm for rf_inp, 0.206 and 0.449 ohm for rf_inn)
-Rstp rf_inp cell_inp 0.654
-Rstn rf_inn cell_inn 0.655
+* (0.195 and 0.448 ohm for rf_inp, 0.196 and 0.448 ohm for rf_inn)
+Rstp rf_inp cell_inp 0.643
+Rstn rf_inn cell_inn 0.644
 
 * centre-tapped tank, 15 nH a half, q of 30 at 320 MHz
 Ltp vdd tlp 15n

@@ -13,13 +13,13 @@ set pairs 47
 set single_x [expr {23 * $pitch + 1.62}]
 set dummy_x [expr {$single_x + 1.3}]
 set rows 8
-set row_pitch 8.3
-set channel 4.4
+set row_pitch 6.9
+set channel 3.0
 
 # gate straps at both row ends, source and drain spines about the centre
 set strap_x {48.4 51.4}
 set source_spine {2.0 10.0}
-set drain_spine {13.0 15.0}
+set drain_spine {13.4 14.6}
 set ring_x 52.6
 set vbcg_y 30.0
 
@@ -42,23 +42,24 @@ set mim_half 27.46
 # power; the sides differ only in the distance from the pin to their bus
 #
 # source path              layer            squares or cuts           ohm
-# spine from the pin       met4 and met5    9.0 (71 x 8 um)           0.066 / 0.067
-# met4 to met5             via4             84 cuts                   0.005
+# spine from the pin       met4 and met5    7.6 (61 x 8 um)           0.056 / 0.057
+# met4 to met5             via4             72 cuts                   0.005
 # spine to the buses       via3             36 cuts a bus, 8 buses    0.012
 # source buses             met3             72 (93 x 1.3 um) each     0.028
 # pads to the buses        via2, met2, via1 1 cut, 1.6, 1 cut         0.021
 # source contacts          met1, mcon, licon 2.6, 7 cuts, 7 cuts      0.073
-# total                                                               0.205 / 0.206
+# total                                                               0.195 / 0.196
 #
 # gate path, from the decoupling
-# decap to the straps      via4, met5       182 and 7 cuts, 0.54      0.036
-# straps, both row ends    met2 to met4     24 (72 x 3 um)            0.019
-# bars, wide, 8            met1, via1       46 (100 x 2.16 um), 48    0.075
+# decap to the straps      via4, met5       312 and 12 cuts, 0.4      0.023
+# straps, both row ends    met2 to met4     20 (59 x 3 um)            0.018
+# bars, wide, 8            met1, via1       46 (100 x 2.16 um), 48    0.096
+#                                           with 0.4 um notches
 # bars, narrow, 8          met1, via1       178 (100 x 0.56 um), 8    0.302
-# both bar sets in parallel                                           0.060
+# both bar sets in parallel                                           0.073
 # fingers, 384             poly, licon,     7.1 and 2 x 0.79, 2 cuts  0.334
 #                          mcon             and 2 cuts, 128 a finger
-# total                                                               0.449
+# total                                                               0.448
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
@@ -175,7 +176,7 @@ for {set r 0} {$r < $rows} {incr r} {
     # dummies have every terminal on vbcg, joined to the gate planes
     pair m1 [expr {$dummy_x - 0.45}] [expr {$y - 1.95}] [expr {$dummy_x + 0.45}] [expr {$y + 1.95}]
     pair via2 [expr {[lindex $strap_x 0] + 0.2}] [expr {$y - 1.0}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$y - 0.2}]
-    if {abs($y - $vbcg_y) > 6.0} {
+    if {abs($y - $vbcg_y) > 10.2} {
         pair via3 [expr {[lindex $strap_x 0] + 0.2}] [expr {$y + 0.2}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$y + 1.0}]
     }
 
@@ -193,8 +194,8 @@ for {set r 0} {$r < $rows} {incr r} {
             continue
         }
         lassign [bus_range $c d] low high
-        via1 [expr {$x - 0.13}] [expr {$y + $sign * 0.25}] [expr {$x + 0.13}] [expr {$y + $sign * 1.15}]
-        rect m2 [expr {$x - 0.16}] [expr {$y + $sign * 0.2}] [expr {$x + 0.16}] [expr {$down ? $low + 0.05 : $high - 0.05}]
+        via1 [expr {$x - 0.13}] [expr {$y + $sign * 0.85}] [expr {$x + 0.13}] [expr {$y + $sign * 1.15}]
+        rect m2 [expr {$x - 0.16}] [expr {$y + $sign * 0.79}] [expr {$x + 0.16}] [expr {$down ? $low + 0.05 : $high - 0.05}]
         rect via2 [expr {$x - 0.14}] [expr {$low + 0.15}] [expr {$x + 0.14}] [expr {$high - 0.15}]
     }
 }
@@ -207,8 +208,17 @@ for {set c 0} {$c <= $rows} {incr c} {
     set low [channel_low $c]
     set high [expr {$low + $channel}]
     foreach {a b} [list [expr {$low - 0.56}] [expr {$low + 1.6}] $high [expr {$high + 0.56}]] {
-        rect m1 [expr {-[lindex $strap_x 1]}] $a [lindex $strap_x 1] $b
+        rect m1 [expr {-[lindex $strap_x 1]}] $a [lindex $strap_x 1] [expr {min($b, $a + 0.56)}]
         pair via1 [expr {[lindex $strap_x 0] + 0.2}] [expr {$a + 0.1}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$b - 0.1}]
+    }
+
+    # the wide bar stops short of the drain stripes that cross it
+    set device [expr {$c % 2 ? "b" : "a"}]
+    set edge [expr {-[lindex $strap_x 1]}]
+    foreach {x stripe_device terminal} [concat [lsort -real -index 0 -stride 3 $stripes] [list [lindex $strap_x 1] $device d]] {
+        if {$terminal ne "d" || $stripe_device ne $device} continue
+        rect m1 $edge $low [expr {min($x - 0.2, [lindex $strap_x 1])}] [expr {$low + 1.6}]
+        set edge [expr {$x + 0.2}]
     }
     foreach bus {s1 d s2} {
         if {($bus eq "s1" && $c == 0) || ($bus eq "s2" && $c == $rows)} continue
@@ -218,7 +228,7 @@ for {set c 0} {$c <= $rows} {incr c} {
 
     # taps in every other channel keep every row within 5 um of one
     if {$c % 2 == 0} {
-        set low [expr {[channel_low $c] + 1.95}]
+        set low [expr {[channel_low $c] + 0.8}]
         rect psubdiff [expr {-$ring_x - 0.3}] $low [expr {$ring_x + 0.3}] [expr {$low + 0.5}]
         rect psubdiffcont [expr {-$ring_x + 1.0}] [expr {$low + 0.08}] [expr {$ring_x - 1.0}] [expr {$low + 0.42}]
     }
@@ -270,8 +280,8 @@ set buses {xp vdd xn cp cn}
 proc steer_bus {net} {
     global buses steer_y
     set k [lsearch $buses $net]
-    set low [expr {$steer_y + 3.3 + 1.6 * $k}]
-    list $low [expr {$low + 1.2}]
+    set low [expr {$steer_y + 4.1 + 1.5 * $k}]
+    list $low [expr {$low + 0.8}]
 }
 
 proc gate_line {kind} {
@@ -303,8 +313,8 @@ for {set k 0} {$k < $slots} {incr k} {
     foreach dx {-0.99 0 0.99} net [list $drain $source $drain] {
         set sx [expr {$x + $dx}]
         lassign [steer_bus $net] low high
-        via1 [expr {$sx - 0.13}] [expr {$steer_y + 0.3}] [expr {$sx + 0.13}] [expr {$steer_y + 2.3}]
-        rect m2 [expr {$sx - 0.16}] [expr {$steer_y + 0.25}] [expr {$sx + 0.16}] [expr {$high - 0.05}]
+        via1 [expr {$sx - 0.13}] [expr {$steer_y + 1.7}] [expr {$sx + 0.13}] [expr {$steer_y + 2.3}]
+        rect m2 [expr {$sx - 0.16}] [expr {$steer_y + 1.65}] [expr {$sx + 0.16}] [expr {$high - 0.05}]
         rect via2 [expr {$sx - 0.14}] [expr {$low + 0.15}] [expr {$sx + 0.14}] [expr {$high - 0.15}]
     }
 
@@ -375,7 +385,7 @@ foreach x {4.5 19.5} {
         set a [expr {$side * ($x - 1.0)}]
         set b [expr {$side * ($x + 1.0)}]
         rect m4 $a [expr {$low + 0.1}] $b [expr {$casc_y - 2.4}]
-        rect via3 [expr {$a + $side * 0.2}] [expr {$low + 0.3}] [expr {$b - $side * 0.2}] [expr {$high - 0.3}]
+        rect via3 [expr {$a + $side * 0.2}] [expr {$low + 0.2}] [expr {$b - $side * 0.2}] [expr {$high - 0.2}]
         rect via3 [expr {$a + $side * 0.2}] [expr {$casc_y - 3.3}] [expr {$b - $side * 0.2}] [expr {$casc_y - 2.5}]
     }
 }
@@ -424,8 +434,8 @@ proc vss_tab {y x1} {
 
 # vbcg beside the common-gate rows
 decap vbcg $vbcg_y
-pair via4 [expr {[lindex $strap_x 0] + 0.5}] [expr {$vbcg_y - 5.6}] [expr {[lindex $strap_x 1] - 0.5}] [expr {$vbcg_y + 5.6}]
-bridge $vbcg_y 12.0 [lindex $strap_x 0]
+pair via4 [expr {[lindex $strap_x 0] + 0.5}] [expr {$vbcg_y - 9.6}] [expr {[lindex $strap_x 1] - 0.5}] [expr {$vbcg_y + 9.6}]
+bridge $vbcg_y 20.0 [lindex $strap_x 0]
 vss_tab 21.0 $ring_x
 
 # vbst beside the steering row, from the end of its gate line
