@@ -11,13 +11,14 @@ vtest tests 0 0
 rtest tests test 1k
 vs emf 0 dc 0 ac 1
 
-* the oscillator's tail mirror is parked off in receive mode, so its drain
-* only needs a dc path
 xboard emf rf_inp rf_inn cell_inp cell_inn out_p out_n vdd 0 board
 xbias en test itail vbcg vbcas vbst rx_on osc_on bias_ok vdd 0 bias
 xdut cell_inp cell_inn out_p out_n vbcg vbcas vbst s1 s2 s4 d1 d2 d4 vdd 0 lna_cg
 xdrv g0 g1 rx_on vbst s1 s2 s4 d1 d2 d4 0 gain_driver
 xgain g0 g1 vdd 0 gainpins gain=0
+
+* the oscillator's tail mirror is parked off in receive mode, so its drain
+* only needs a dc path
 rtail itail 0 10k
 
 .control

@@ -196,6 +196,63 @@ Test-mode loop gain of 1.70 at ss_hot, code 63 (model).
   Fix: attempt 3. The pair now adds about 0.25 pF a side against
   the architecture's 60 fF, which costs code 0 about 6 MHz at ss_hot.
 
+Input stage layout
+------------------
+
+Via1 not enclosed on the finger stripes (Magic via.5a and met2.5, KLayout m2.5).
+  The generated devices' source and drain stripes are 0.23 um of met1, and a
+  via1 of the least size is 0.26 um wide, so past the ends of the via the
+  stripe did not cover it. The first build gave 9,936 such errors in Magic,
+  and the steering gates' via1, with met2 starting below the via, 120 in
+  Magic and 30 in KLayout (`signoff run signoff/lna_cg.toml --only drc,lvs`).
+  Fix: every via1 on a stripe carries met1 and met2 of its own width 0.06 um
+  past both ends, and each steering gate's met2 starts above its via.
+
+Gate bars wider than 3 um (Magic met1.3b, KLayout m1.3ab).
+  A 0.56 um met1 bar along each row's gate contacts would have taken 0.13 ohm
+  of the 0.5 ohm gate budget, so the bars were first joined over each channel
+  into one 5.5 um plate. Met1 that wide needs 0.28 um to other met1, and the
+  source and drain stripes stop 0.14 um from it (13,920 errors in Magic, same
+  command). Fix: each row has a bar of 2.16 um on one side and of 0.56 um on
+  the other, both under 3 um, which gives 0.073 ohm for the bars.
+
+Noise figure of 6.43 dB at ss_hot, code 0, on the drawn stage.
+  The first layout put the sources on the outer contacts of each finger pair
+  and shared every channel between the two devices. Magic's extraction
+  (`signoff extract signoff/lna_cg.toml`) gave 350 fF between rf_inp and
+  rf_inn, against the 30 fF a side that the schematic had estimated. Moving
+  the sources to the middle of each pair cut that to 138 fF but put the
+  drains of the two sides next to each other, and xp then carried 820 fF,
+  365 fF of it to xn. rx_noise on the whole circuit (`signoff sim` at
+  ss_hot, extracted stage) gave 6.43 dB at code 0 (526 MHz) against the
+  5.5 dB limit, and 5.42 dB at code 255. Scratch ngspice runs of that deck,
+  with the sign-off's settings and part of the extracted capacitors removed,
+  on the layout of commit afa2de9 (drains in the middle, 5.70 dB), gave
+  5.24 dB with none of them. Of the 0.46 dB, 111 fF between xp and xn
+  took 0.15 dB, about 150 fF from the drains to other nets 0.10 dB, the
+  coupling of each input to the drains 0.07 dB and 351 fF between the
+  inputs 0.08 dB. A capacitor on the common-gate drains costs signal
+  current and lets the steering units' noise through at the top of the
+  band, and one to the other side's drain counts twice. The runs were not
+  kept. Fix, checked the same way at each step: the drains take the middle
+  of each pair (192 stripes a side), the channels alternate between the two
+  devices so that no stripe passes under the other side's bus, each source
+  drops through a pad to a bus over its own row's edge, the drain buses are
+  0.8 um wide, the drain vias sit at the row's edge, the wide gate bars stop
+  short of the drain stripes that cross them, the channels are 3 um, and the
+  steering units have their sources in the middle (as the schematic's
+  junctions assume), their vias at the top of the unit and 0.7 um between
+  their buses. rx_noise (`signoff sim` at ss_hot, extracted stage, commit
+  9d86863) then gave 5.496 dB at code 0. xp still carries 208 fF to rf_inp
+  and 112 fF to vbcg, mostly the generated devices' own contact stripes next
+  to their sources and gates.
+
+MIM of 50 um by 50 um.
+  The kit's generator stops cap_mim_m3_1 at 30 um on a side. Fix: each 5 pF
+  decoupling capacitor is four 25 um units, two beside each end of its
+  block, and the schematic lists the four units, which LVS compares one to
+  one.
+
 Oscillator pair
 ---------------
 

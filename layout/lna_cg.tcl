@@ -173,7 +173,7 @@ for {set r 0} {$r < $rows} {incr r} {
         fet cg_${r}_dummy_$tag [expr {$side * $dummy_x}] $y 2.5 0.35 1
     }
 
-    # dummies have every terminal on vbcg, joined to the gate planes
+    # dummies have every terminal on vbcg, joined to the gate bars
     pair m1 [expr {$dummy_x - 0.45}] [expr {$y - 1.95}] [expr {$dummy_x + 0.45}] [expr {$y + 1.95}]
     pair via2 [expr {[lindex $strap_x 0] + 0.2}] [expr {$y - 1.0}] [expr {[lindex $strap_x 1] - 0.2}] [expr {$y - 0.2}]
     if {abs($y - $vbcg_y) > 10.2} {
