@@ -156,6 +156,65 @@ pair's estimated wiring, is from the model and selftest runs at commit
 
 ![oscillator pair layout](doc/osc_pair_layout.png)
 
+### Input stage
+
+The input stage is drawn by layout/lna_cg.tcl (`make layout-lna_cg` writes
+build/gds/lna_cg.gds). The two common-gate devices share eight rows of
+2.5 um fingers, interdigitated finger by finger as A BB AA ... BB A, with a
+dummy finger at each end of a row whose terminals all sit on vbcg. Each
+finger pair shares its drain. The channels between the rows alternate
+between the two devices, so that no stripe passes under a bus of the other
+side: a source drops through a pad to a met3 bus over its row's edge, and a
+drain runs out to a 0.8 um met3 bus in the middle of its device's channel.
+The sources reach rf_inp and rf_inn at the bottom edge through met4 and met5
+spines placed as mirror images about the centre line, and the drains reach
+the steering row through two met4 spines. Met1 gate bars run along both
+edges of every row to met2 to met4 straps at both ends, which meet the vbcg
+decoupling. The steering row holds all 30 units, each group of a side in
+pairs of slots mirrored about the centre and the single units next to it.
+The cascodes above it are mirror images, with out_p and out_n on short met3
+buses over them. Each 5 pF decoupling capacitor is four 25 um MIM units (the
+kit's MIM is at most 30 um on a side), two beside each end of the block that
+it serves. Every device group has its own substrate ring. The cell measures
+about 222 um by 127 um (lna_cg.area_um2 = 28,218 um2 and lna_cg.wiring_fF =
+2,619 fF, from `signoff run signoff/lna_cg.toml` at commit 9d86863).
+
+Extraction is capacitance only, so the series resistance of the straps is
+computed from their squares and cuts and the kit's sheet and contact
+resistances, in a table at the head of layout/lna_cg.tcl. Each side's source
+path, pin to diffusion, is 0.195 ohm (rf_inp) and 0.196 ohm (rf_inn) against
+a budget of 1 ohm. The gate path, decoupling to channel, is 0.448 ohm against
+0.5 ohm, of which 0.334 ohm is the fingers' own poly and contacts, which the
+kit's model leaves out. The board fixture carries each side's sum between the
+pin and the cell as Rstp (0.643 ohm) and Rstn (0.644 ohm), where rx_noise
+counts their noise.
+
+signoff/lna_cg.toml checks the stage alone: DRC in the kit's KLayout deck
+and in Magic's full rules, LVS against cells/lna_cg.spice, capacitance
+extraction, and the row cg_s11 from the cg_alone bench. The bench drives the
+extracted stage at full gain through the board's input network, with the
+bias cell's and gain_driver's schematics included by the deck. Its planted
+fault, tests/faults/steering_gate_line.patch, puts one s4 steering unit's
+gate on the s2 line, and LVS must fail on it. signoff/beatank.toml gives
+lna_cg its layout, and the benches of the whole circuit read
+build/extracted/lna_cg_merged.spice, the extraction with its parallel
+fingers merged. The figures below come from that run and from `signoff sim`
+of rx_ac and rx_noise at commit 9d86863, with both drawn blocks extracted,
+against the schematic figures of the sign-off run at commit be5c8f1.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Schematic, worst corner |
+|---|---|---|---|---|---|
+| cg_s11, stage alone (dB) | -17.25 | -18.58 | -19.12 | -14.55 | |
+| Centre at code 0 / 255 (MHz) | | 525.7 / 168.0 | | 556.7 / 190.1 | 525.1 (ss_hot) / 190.0 (ff_cold) |
+| Least gain, code 255 (dB) | | 20.95 | | 26.11 | 21.4 (ss_hot) |
+| Worst S11, 200 to 512 MHz (dB) | | -18.56 | | -14.55 | -14.1 (ff_cold) |
+| NF at code 0 (dB) | | 5.496 | | 3.06 | 5.14 (ss_hot) |
+
+The drawn stage puts about 440 fF on each common-gate drain. At ss_hot and
+code 0 the noise figure is about 0.25 dB above that of the schematic stage in
+the same deck (a scratch run, not kept), and the margin to the 5.5 dB limit
+is 0.004 dB (design notes, section Input stage layout).
+
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` at commit
@@ -371,6 +430,10 @@ stands in signoff/pending.
     make layout      # build/gds/CELL.gds from layout/CELL.tcl, for every drawn cell
     make extracted   # Magic's extraction of each drawn cell and its merged copy for the benches
     make layout-png  # doc/CELL_layout.png from each built GDS
+
+    make layout      # build/gds/CELL.gds from layout/CELL.tcl for each drawn block
+    make extracted   # Magic's extraction of each drawn block and its merged copy for the benches
+    make layout-png  # doc/tune_array_layout.png from the built GDS
     make seq-bench   # the sequencer's self-checking bench around an oscillator model
     make seq-reset   # the sequencer's reset test with TEST high from time zero
     make seq-synth   # generic Yosys synthesis of the sequencer, failing on a latch
@@ -400,3 +463,6 @@ which gain_step catches. signoff/pending holds no row. The stretch NF row is
 missed at ss_hot, and the stretch rows safe_input_edges at code 0 and
 selftest_low_voltage_edge at code 255. The tuning array and the oscillator
 pair have layouts, and every other cell's figures come from its schematic.
+
+selftest_low_voltage_edge at code 255. The tuning array and the input stage
+have layouts, and every other cell's figures come from its schematic.
