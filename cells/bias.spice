@@ -53,7 +53,7 @@ XMN21 vbp_osc osc_on vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 a
 XMP21 vbp_osc osc_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks the leg off
 
 * lna reference
-XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 2.8 ma in each 384-finger input device, trimmed for s11 at ff_cold
+XMP22 vbcg vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=1 nf=4 ad=4.495 as=6.7425 pd=32.28 ps=48.43 ; 3.1 ma in each 384-finger input device, for nf at ss_hot on the drawn stage
 * The reference's drain is held where the input devices' drains sit, under a
 * copy of a steering unit, so that their current does not follow the drain
 * voltage through barrier lowering.
@@ -65,7 +65,7 @@ XMN23 vbcg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * vbst sits one steering vgs above the drop across xr5, which places the input
 * devices' drains near 0.25 v, so that the steering units keep vdsat and margin
 * below the cascode's source at ss_hot.
-XMP29 vbst vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; same current as mp22
+XMP29 vbst vbp_rx vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=1 nf=4 ad=4.495 as=6.7425 pd=32.28 ps=48.43 ; same current as mp22
 XMN30 vbst vbst zst vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a twelfth of a steering unit
 XR5 zst vss vss sky130_fd_pr__res_high_po w=1.41 l=30 ; drain level of the input devices
 XMN31 vbst enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 5 pf
