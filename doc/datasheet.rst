@@ -122,11 +122,13 @@ Electrical characteristics
 Figures are from the sign-off run named under each table. Corners are tt
 (1.80 V, 27 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high),
 ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The
-tuning array is simulated from its extracted layout (Magic, capacitance only)
-and every other cell from its schematic. Model figures come from the Python
+tuning array, the input stage and the oscillator pair are simulated from
+their extracted layout (Magic, capacitance only), with the input stage's
+strap resistance in series at each pin, and every other cell from its
+schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit be5c8f1, on transistors with the extracted array:
+Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 396df4a, on transistors with the drawn core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -140,37 +142,37 @@ Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit be5
      - Limit
    * - Gain, pins to tank at centre (dB)
      - 32.1
-     - 26.6
-     - 24.2
+     - 26.7
+     - 24.3
      - 21.4 (ss_hot, code 255)
      - at least 12
    * - Centre frequency (MHz)
-     - 540.2
-     - 238.5
-     - 178.4
-     - 525.1 (ss_hot, code 0), 190.0 (ff_cold, code 255)
+     - 538.5
+     - 238.4
+     - 178.3
+     - 523.5 (ss_hot, code 0), 190.0 (ff_cold, code 255)
      - at least 512 at code 0, at most 200 at code 255
    * - Rejection 20 % above centre (dB)
-     - 15.5
+     - 15.6
      - 16.8
      - 16.8
-     - 15.2 (ff_cold, code 0)
+     - 15.3 (ff_cold, code 0)
      - at least 10
    * - Worst S11, 200 to 512 MHz (dB)
-     - -16.6
-     - -16.6
-     - -16.6
-     - -14.1 (ff_cold)
+     - -16.0
+     - -16.0
+     - -16.0
+     - -13.5 (ff_cold)
      - -10 or better
    * - NF from .noise, source at 290 K (dB)
-     - 3.97
-     - 3.87
-     - 3.99
-     - 5.14 (ss_hot, code 0)
+     - 4.06
+     - 3.84
+     - 3.94
+     - 5.29 (ss_hot, code 0)
      - 5.5 or less (4.6 stretch)
    * - Input P1dB (dBm, stretch)
      -
-     - -6.3
+     - -6.0
      -
      - -7.2 (ss_hot)
      - -18 or more
@@ -186,27 +188,27 @@ The columns are at tt.
      - Worst of four corners
      - Limit
    * - Receive power (mW)
-     - 10.9
+     - 11.4
      -
      - 30 or less
    * - Transient gain from power-up, code 128 (dB)
-     - 26.6
-     - 23.9 (ss_hot)
+     - 26.7
+     - 23.8 (ss_hot)
      - at least 12
    * - Bias start-up after supply, EN or TEST (us)
-     - 1.37
-     - 2.20 (ss_cold)
+     - 1.39
+     - 2.23 (ss_cold)
      - 10 or less
    * - Ring-down after a kick into the tank (dB)
      - 48.9
      - 46.6 (ss_cold, code 255)
      - at least 20
    * - Tank capacitance ratio, code 255 over code 0
-     - 9.17
-     - 8.56 (ff_cold)
+     - 9.12
+     - 8.51 (ff_cold)
      - at least 8
    * - P/N centre-frequency imbalance, 30 samples (%)
-     - 0.0053
+     - 0.012
      -
      - 1 or less
 
@@ -221,20 +223,20 @@ Test mode and the model, from the same run:
      - Worst of four corners
      - Limit
    * - Count against receive centre, codes 0, 128, 255 (%, transistors)
-     - 1.22
-     - 1.22 (tt, code 255)
+     - 0.57
+     - 0.57 (ss_hot, code 0)
      - within 5
    * - Largest test-mode terminal pair, code 0 at 105 C (V, transistors)
      -
-     - 1.945 (ff_cold)
+     - 1.952 (ff_cold)
      - 1.98 or less
    * - Test-mode swing a side, codes 0, 128, 255 (V, transistors)
-     - 0.40 to 0.47
-     - 0.27 (ss_cold, code 255) to 0.63 (ff_cold, code 0, 105 C)
+     - 0.40 to 0.48
+     - 0.26 (ss_cold, code 255) to 0.64 (ff_cold, code 0, 105 C)
      -
    * - Loop gain, least of 256 codes (model)
-     - 2.85
-     - 2.21 (ss_hot, code 191)
+     - 2.91
+     - 2.23 (ss_hot, code 191)
      - at least 2
    * - Centre frequency falls at every code (model)
      - yes
@@ -242,17 +244,17 @@ Test mode and the model, from the same run:
      -
    * - Deepest crossing of adjacent codes below peak (dB, model)
      - 0.42
-     - 0.54 (ss_hot, codes 0 and 1)
+     - 0.53 (ss_hot, codes 0 and 1)
      - 1 or less
    * - Model centre against transistors, codes 0, 128, 255 (%)
      - 0.022
-     - 0.023 (ff_cold)
+     - 0.022 (ff_cold)
      - 2 or less
 
 The count error is taken with the short sequencer parameters of the bench
 (WINDOW = 16), where one count is 2.5 MHz, so it is mostly the window's own
 resolution. The offset of the oscillation itself is given under Guard bands.
-The imbalance row sees MOS mismatch and the drawn array's asymmetry only.
+The imbalance row sees MOS mismatch and the drawn blocks' asymmetry only.
 
 The sequencer's routed layout comes from seq_flow run alone with
 `signoff sim` at commit a327917 and NUM_CORES = 1, which is not a whole
@@ -299,8 +301,8 @@ and the receive power is the same at every step. In test mode, or with EN
 low, every group steers to the cascode and the pins are ignored.
 
 The table gives each step's figures at code 128 from gain_steps, p1db and
-p1db_low in `signoff run signoff/beatank.toml` at commit be5c8f1, on
-transistors with the extracted array. Gain is the loss from full gain at the
+p1db_low in `signoff run signoff/beatank.toml` at commit 396df4a, on
+transistors with the drawn core extracted. Gain is the loss from full gain at the
 centre, NF is from .noise at that step's centre with the source at 290 K, and
 the safe input is the available power at which a probed terminal pair first
 reaches 1.98 V. gain_steps gives the worst S11 and the least rejection over
@@ -319,28 +321,28 @@ was simulated at steps 0 and 3 only.
      - Worst of four corners, any code
    * - Gain below full gain, tt (dB)
      - 0
-     - 6.16
-     - 12.21
-     - 18.23
-     - step within 0.25 dB of 6.02 dB a step (ss_cold, code 0)
+     - 6.18
+     - 12.23
+     - 18.26
+     - step within 0.29 dB of 6.02 dB a step (ss_cold, code 0)
    * - Gain at centre, tt (dB)
-     - 26.6
-     - 20.4
+     - 26.7
+     - 20.5
      - 14.4
-     - 8.35
+     - 8.42
      - 3.3 at g = 3 (ss_hot, code 255)
    * - NF, tt (dB)
-     - 3.87
-     - 7.12
-     - 10.70
-     - 14.75
-     - 16.9 at g = 3 (ss_hot, code 255)
+     - 3.83
+     - 7.13
+     - 10.73
+     - 14.78
+     - 17.0 at g = 3 (ss_hot, code 255)
    * - Worst S11, 200 to 512 MHz, tt (dB)
-     - -16.6
-     - -16.4 or better
-     - -16.4 or better
-     - -16.4 or better
-     - -14.0 (ff_cold)
+     - -16.0
+     - -15.9 or better
+     - -15.9 or better
+     - -15.9 or better
+     - -13.4 (ff_cold)
    * - Rejection 20 % above centre, tt (dB)
      - 16.8
      - 16.7 or more
@@ -352,13 +354,13 @@ was simulated at steps 0 and 3 only.
      - under 0.01
      - under 0.01
      - under 0.01
-     - 0.10 (ss_hot, code 0)
+     - 0.14 (ss_hot, code 0)
    * - Safe input, worst corner (dBm)
-     - -15.7
+     - -15.9
      - not simulated
      - not simulated
-     - -5.4
-     - -20.3 at g = 0, code 0; -5.4 at g = 3 (ff_cold)
+     - -4.6
+     - -20.4 at g = 0, code 0; -4.6 at g = 3 (ff_cold)
 
 A step settles within 0.135 us (step_settle, ss_cold, code 128, full gain to
 g = 3 and back, with a -40 dBm tone at the centre, tone amplitude within
@@ -399,7 +401,7 @@ not simulated.
      - 18 dB
 
 Above -11 dBm the part runs within 6 dB of its absolute maximum input at
-g = 3 (-5.4 dBm at ff_cold), and above -5.4 dBm it is outside its ratings.
+g = 3 (-4.6 dBm at ff_cold), and above -4.6 dBm it is outside its ratings.
 
 Absolute maximum ratings
 ------------------------
@@ -415,14 +417,14 @@ Absolute maximum ratings
      - 1.98 V
      - the kit's 1.8 V device rating
    * - Available RF input power, any code, full gain
-     - -20.3 dBm
+     - -20.4 dBm
      - p1db safe_dbm at code 0, ff_cold, where the oscillator pair's drain-to-gate voltage
        first reaches 1.98 V
    * - Available RF input power, code 128, full gain
-     - -15.7 dBm
+     - -15.9 dBm
      - p1db safe_dbm, worst corner (ff_cold)
    * - Available RF input power, any code, gain step 3
-     - -5.4 dBm
+     - -4.6 dBm
      - p1db_low safe_dbm at ff_cold, where a steering twin's drain-source voltage first
        reaches 1.98 V
    * - Junction temperature
@@ -430,7 +432,7 @@ Absolute maximum ratings
      -
 
 The input ratings come from p1db and p1db_low in `signoff run
-signoff/beatank.toml` at commit be5c8f1, on transistors with the extracted array. The tank swings far
+signoff/beatank.toml` at commit 396df4a, on transistors with the drawn core extracted. The tank swings far
 above the supply before the gain compresses, so the input ratings are set by
 device voltage, not by compression. safe_dbm is the
 available power at which the largest probed terminal pair of a device on the
@@ -440,10 +442,10 @@ Tuning
 ------
 
 The tuning curve below is the model's, fed by block simulations at tt on
-the extracted array, with the whole circuit's centre at codes 0, 128 and 255
-from the same model bench. The step to the next code falls from 1.80 % at
+the drawn core extracted, with the whole circuit's centre at codes 0, 128 and 255
+from the same model bench. The step to the next code falls from 1.79 % at
 code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
-0.125 % (ff_cold, code 254) and 1.93 % (ss_cold, code 0).
+0.125 % (ff_cold, code 254) and 1.92 % (ss_cold, code 0).
 
 .. list-table::
    :header-rows: 1
@@ -454,23 +456,23 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - Code 255 (MHz)
      - Least step (%)
    * - tt
-     - 540.2
+     - 538.5
      - 178.4
      - 0.131
    * - ss_hot
-     - 525.1
+     - 523.5
      - 168.0
      - 0.135
    * - ss_cold
-     - 527.8
-     - 168.1
+     - 526.3
+     - 168.0
      - 0.136
    * - ff_cold
-     - 555.9
-     - 190.1
+     - 554.1
+     - 190.0
      - 0.125
 
-These are model figures from `signoff run signoff/beatank.toml` at commit be5c8f1. The model's centre meets the
+These are model figures from `signoff run signoff/beatank.toml` at commit 396df4a. The model's centre meets the
 transistors within 0.023 % at codes 0, 128 and 255 at every corner.
 
 .. image:: tuning_tt.png
@@ -614,9 +616,9 @@ frequency over the receive centre, less 1).
 
 These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04,
 before the gain steps and the code5 tail step. The selftest runs of the
-sign-off run at commit be5c8f1 give a largest code 0 offset of +0.651 %
-(ss_cold), below the +0.842 % that the limit is derived from, so the limit
-was kept. A count over the window
+sign-off run at commit 396df4a, on the drawn core, give a largest code 0
+offset of +0.728 % (ss_cold), below the +0.842 % that the limit is derived
+from, so the limit was kept. A count over the window
 T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
 is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
 has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a
@@ -632,16 +634,17 @@ as 0:
 
 With these limits PASS implies a receive centre at or above 512 MHz at code 0
 and at or below 200 MHz at code 255. A good part keeps room: the lowest
-test-mode frequency at code 0 in those runs is 527.5 MHz (ss_hot), 13,504
-counts, and the highest at code 255 is 189.6 MHz (ff_cold), 4854 counts.
+test-mode frequency at code 0 in the runs at commit 396df4a is 525.3 MHz
+(ss_hot), 13,449 counts, and the highest at code 255 is 189.5 MHz (ff_cold),
+4850 counts.
 
 COUNT_MIN_ANY is 150 MHz over the window, 37.5 MHz x T = 3840, below the
 lowest centre of any code at any corner (168.0 MHz, code 255, ss_hot, under
 Tuning). It only separates a dead or collapsed oscillator from a running
 one, so it takes no guard band.
 
-The largest count is at code 0 at ff_cold, where the model's 555.5 MHz and
-the +0.712 % offset give about 14,320 counts. The 16-bit count saturates at
+The largest count is at code 0 at ff_cold, where the test-mode frequency of
+555.2 MHz in the same runs gives about 14,210 counts. The 16-bit count saturates at
 65,535, which a tank at 2.56 GHz would reach.
 
 The sequencer's routed timing is given under Electrical characteristics.
@@ -655,10 +658,13 @@ Estimated or not modelled
 - The kit's MIM model has one global process parameter and no per-device
   mismatch. The imbalance row sees MOS mismatch and the drawn array's own
   asymmetry, not MIM unit mismatch.
-- The array is extracted for capacitance only. Strap resistance, and the
-  array's Q from its layout, are not in any figure.
-- Every cell but the tuning array is simulated from its schematic with
-  junction areas and estimated wire loads, not from a layout.
+- The drawn blocks are extracted for capacitance only. The input stage's
+  strap resistance is computed from its squares and carried in series at
+  each pin. The strap resistance of the array and of the oscillator pair,
+  and the array's Q from its layout, are not in any figure.
+- The bias cell, gain_driver, tune_driver, the limiter and the prescaler are
+  simulated from their schematics with junction areas and estimated wire
+  loads, not from a layout.
 - The test-mode offsets are measured over the first microseconds of
   oscillation with short sequencer parameters. Drift of the offset over a
   102.4 us window is not simulated.
@@ -678,3 +684,5 @@ the model bench and gain_steps at tt on the extracted array) at commit
 .. image:: nf_tt.png
 .. image:: gain_steps_tt.png
 .. image:: tune_array_layout.png
+.. image:: lna_cg_layout.png
+.. image:: osc_pair_layout.png

@@ -247,6 +247,19 @@ Noise figure of 6.43 dB at ss_hot, code 0, on the drawn stage.
   and 112 fF to vbcg, mostly the generated devices' own contact stripes next
   to their sources and gates.
 
+Noise figure 0.009 dB under its limit with both blocks drawn.
+  With the drawn input stage and oscillator pair merged, rx_noise at ss_hot
+  (`signoff sim` at commit 8bcc5c7, extracted stage and pair) gave 5.491 dB
+  at code 0 against the 5.5 dB limit. A noise breakdown of that run at
+  524 MHz (a scratch .noise deck with per-device output, not kept) put 73 %
+  of the output noise in the common-gate devices, 15 % in the steering units
+  and 8 % in resistors, of which the board's strap resistors took 1.5 %, so
+  neither the layout nor the straps had much left to give. Fix: the input
+  devices' reference legs (xmp22 and xmp29 in the bias cell) go from 28 to
+  31 um, which raises each input device from 2.8 to 3.1 mA. The same runs at
+  commit 396df4a gave 5.29 dB at ss_hot and code 0 and a worst S11 of
+  -13.46 dB at ff_cold, against -14.55 dB before.
+
 MIM of 50 um by 50 um.
   The kit's generator stops cap_mim_m3_1 at 30 um on a side. Fix: each 5 pF
   decoupling capacitor is four 25 um units, two beside each end of its

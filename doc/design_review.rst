@@ -212,8 +212,10 @@ hand calculation, added these cases.
      - the locked row cannot be measured as worded
      - The row's bench loads the drawn pair with the tank, mixer, array and cells it meets at
        code 63.
-     - pair_alone in the oscillator pair's own configuration
-     - open, with the drawn pair
+     - pair_alone in signoff/osc_pair.toml, row pair_loop, on the drawn pair: three copies of
+       the circuit in test mode at code 63 in one AC deck (tail off, the tail that code 63
+       selects, and the base step alone)
+     - exists
    * - G3
      - The pair's loop gain had 3.5 % of margin (2.07 at ss_hot, code 63), and each 6 fF that
        drawing adds to a gate costs 1 %.
@@ -229,15 +231,17 @@ hand calculation, added these cases.
      - risks nf after layout
      - A budget of 1 ohm a side in the source path and 0.5 ohm in the gate path, with the
        strap resistances carried in the board fixture.
-     - rx_noise at ss_hot on the drawn input stage
-     - open, with the drawn input stage
+     - The straps are computed from their squares in layout/lna_cg.tcl (0.20 ohm source path and
+       0.45 ohm gate path a side) and carried as Rstp and Rstn in the board fixture; rx_noise at
+       every corner on the drawn input stage (row nf)
+     - exists
    * - G5
      - The plan's port list of lna_cg left out vbcas, so the always-on path's gate would have
        had only a capacitive path.
      - plan error
      - vbcas and vbst are ports of lna_cg, wired from bias in cells/beatank.spice.
-     - every whole-circuit bench, which biases the cascodes through the port; LVS and cg_alone
-       once the stage is drawn
+     - every whole-circuit bench, which biases the cascodes through the port; LVS of the drawn
+       stage and cg_alone, which biases it from the bias cell
      - exists
 
 A run of the signed-off circuit (the whole CI in a clean clone, every code on
