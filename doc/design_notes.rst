@@ -341,6 +341,19 @@ make extracted-osc_pair failed once signoff/osc_pair.toml named the merged netli
   loop_gain on both netlists to six digits at every corner, which also shows
   that the merge, with vss as the source side, keeps this cell as drawn.
 
+Planted weak base step gave no value once the pair was drawn.
+  The fault osc_base_step_tenth patched the pair's schematic alone. With the
+  pair drawn, signoff/beatank.toml simulates the pair's extraction and
+  checks it against the schematic, so the patched copy stopped with "not an
+  extraction of this cell" at every corner and caught nothing (`signoff run
+  signoff/beatank.toml` at commit 396df4a). A narrower finger in the layout
+  script broke its contacts, because the script places them for the 2 um
+  units. Fix: tests/faults/osc_base_step_one_finger.patch draws and
+  netlists the base step as one of its eight fingers, the layout still
+  matches, and its build remakes the pair's layout and merged extraction.
+  The model then gives a loop_gain_min of 0.48 at tt (`signoff sim` of the
+  model on the patched copy).
+
 Bias
 ----
 
