@@ -5,9 +5,11 @@ The four sign-off corners move devices, passives, supply and temperature
 together. Three crossings are run outside CI, with `make crossings` (the
 corners are defined in benches/crossings.toml), to find a block that only
 fails when they move apart. Each crossing runs the shortest bench of every
-block: rx_ac at codes 0, 128 and 255, rx_noise at codes 0, 128 and 255,
-selftest at codes 0, 128 and 255 (and the device_voltage point at code 0 and
-105 C), bias_start, and the limiter and prescaler block bench.
+block: rx_ac at codes 0 and 255, rx_noise at code 255, selftest at codes 0
+and 255 at full gain and the crossing's own temperature, gain_steps at code
+128, bias_start, and the limiter and prescaler block bench. `make -k
+crossings` runs them, each bench as its own target, so that a missed row
+stops no other bench.
 
 .. list-table::
    :header-rows: 1
@@ -37,18 +39,12 @@ selftest at codes 0, 128 and 255 (and the device_voltage point at code 0 and
 Results
 -------
 
-The table describes an earlier circuit, not the one on this branch. It was
-made before the oscillator pair was widened to 150 um (it had a pair of
-60 um), before the gain steps were added to the input stage and before the
-sequencer's window became 1024 cycles. It is kept as the record of that run
-until the crossings are run again on the drawn core.
-
-Every figure below comes from one `make crossings JOBS=7` run on the
-circuit of commit 873a33e, with the tuning array simulated from its extraction (Magic,
-capacitance only, parallel devices merged) and every other cell from its
-schematic. Every row of the specification that these benches print is met at
-every crossing, except the stretch NF row at ff_hot_low and code 255 (4.61 dB
-against 4.6 dB).
+Every figure below comes from one `make -k crossings JOBS=4` run on the
+circuit of commit 396df4a, with the tuning array, the input stage and the
+oscillator pair simulated from their extraction (Magic, capacitance only,
+parallel devices merged), the input stage's strap resistance in the board
+fixture, and every other cell from its schematic. Rows that a crossing
+misses are marked, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -60,64 +56,74 @@ against 4.6 dB).
      - ff_cold_rc_high
      - Limit
    * - Centre at code 0 (MHz)
-     - 556.4
-     - 537.9
-     - 555.9
+     - 547.9
+     - 530.6
+     - 547.9
      - at least 512
    * - Centre at code 255 (MHz)
-     - 190.3
-     - 190.3
-     - 168.2
+     - 190.0
+     - 190.0
+     - 168.0
      - at most 200
-   * - Gain, least over codes 0, 128, 255 (dB)
-     - 25.6
-     - 26.4
-     - 22.9
+   * - Gain, least over codes 0 and 255 (dB)
+     - 24.0
+     - 13.4
+     - 22.4
      - at least 12
    * - Rejection, least (dB)
-     - 15.1
      - 15.4
-     - 14.9
+     - 14.6
+     - 15.4
      - at least 10
-   * - Worst S11, worst code (dB)
-     - -14.26
-     - -12.23
-     - -19.97
+   * - Worst S11, worse code (dB)
+     - -15.80
+     - -5.41 (missed)
+     - -19.25
      - -10 or better
-   * - Input resistance at code 128 (ohm)
-     - 17.5
-     - 15.6
-     - 21.9
+   * - Input resistance, codes 0 / 255 (ohm)
+     - 19.3 / 20.5
+     - 23.8 / 58.9
+     - 22.4 / 23.2
      -
    * - NF at code 255 (dB)
-     - 4.61
-     - 4.39
-     - 3.57
+     - 4.44
+     - 8.16 (missed)
+     - 3.49
      - at most 5.5
-   * - Self-test count error, worst code (%)
-     - 0.52
-     - 0.70
-     - 0.59
+   * - Gain step gap, code 128 (dB)
+     - 0.38
+     - 1.64 (missed)
+     - 0.15
+     - at most 0.5
+   * - Worst S11 at any gain step, code 128 (dB)
+     - -15.31
+     - -5.76 (missed)
+     - -19.25
+     - -10 or better
+   * - Self-test count error, worse code (%)
+     - 0.50
+     - 0.30
+     - 0.69
      - within 5
    * - Self-test swing a side, codes 0 / 255 (V)
-     - 0.59 / 0.50
-     - 0.76 / 0.60
-     - 0.25 / 0.23
+     - 0.65 / 0.53
+     - 0.82 / 0.63
+     - 0.28 / 0.24
      -
-   * - Largest test-mode terminal pair, code 0 at 105 C (V)
-     - 1.44
-     - 1.58
-     - 1.72
-     - at most 1.98
+   * - Largest test-mode terminal pair, codes 0 / 255 (V)
+     - 1.48 / 1.62
+     - 1.66 / 1.63
+     - 1.65 / 2.12
+     - at most 1.98 at code 0
    * - Bias start-up (us)
-     - 1.08
-     - 1.15
      - 1.24
+     - 1.32
+     - 1.47
      - at most 10
    * - Receive supply current (mA)
-     - 7.28
-     - 8.89
-     - 3.74
+     - 8.37
+     - 11.06
+     - 4.09
      -
    * - Limiter and prescaler working, idle current (uA)
      - yes, 0.91
@@ -128,15 +134,29 @@ against 4.6 dB).
 Observations
 ------------
 
-At ss_hot_rc_low the low resistors raise the constant-gm reference, so the
-oscillator's tail current is highest there and code 0 swings 0.76 V a side,
-above the 0.65 V that the architecture allows. At 1.62 V this puts at most
-1.58 V across a device, and no row is missed. The same crossing has the
-lowest input resistance of the crossings (15.6 ohm) and the worst S11,
--12.23 dB.
+At ss_hot_rc_low the input stage leaves saturation. The low resistors raise
+the constant-gm reference, and with slow devices at 105 C the receive
+current is 11.1 mA against 6.3 mA at tt. At 1.62 V the cascode's source then
+sits near 0.6 V, and a steering unit needs a vdsat of about 0.6 V at that
+current, so the common-gate drains fall to a few tens of millivolts and the
+input devices work in their linear region. An operating point of the
+schematic stage at this crossing, with the input devices' bias of 2.8 mA
+at tt (a scratch run, not kept), gave 5.5 mA a side, 0.59 V on the cascode's
+source and 59 mV on the common-gate drain. The input resistance then follows the
+tank (23.8 ohm at code 0, 58.9 ohm at code 255), and S11, NF and the gain
+steps are missed at that crossing. The same crossing passed on the circuit
+of commit 873a33e, before the steering stage took part of the headroom. The
+input devices' bias cannot be set to meet both this crossing and NF at
+ss_hot (design notes, section Open observations), so the case stays on the
+pending list.
 
-At ff_cold_rc_high, codes 128 and 255, an on array switch has 1.981 V from
-gate to drain in test mode, because its gate is at the 1.98 V supply and its
-drain rings a millivolt or two below vss. The same reading appears at
-ff_cold in the sign-off run. The device_voltage row is taken at code 0, where
-bit 7 is off.
+At ff_cold_rc_high and code 255 the board's mixer switch reads 2.12 V from
+gate to source in test mode, as it does at ff_cold (2.12 V, the stretch row
+selftest_low_voltage_edge). It comes from the kick of the full-scale code
+step that the self-test bench makes when the sequencer first drives the
+code, not from the steady swing (review finding R19). At code 0, where the
+device_voltage row is taken, the largest pair is 1.65 V.
+
+At ss_hot_rc_low the oscillator swings 0.82 V a side at code 0, above the
+0.65 V that the architecture allows, because the low resistors raise its
+tail current too. At 1.62 V this puts at most 1.66 V across a device.

@@ -559,3 +559,24 @@ Mixer switch at 2.11 V in test mode at code 255, ff_cold.
   and the code 255 point is printed as the stretch row
   selftest_low_voltage_edge.
 
+
+Input stage out of saturation at the crossing ss_hot_rc_low.
+  Slow devices at 105 C and 1.62 V with low resistors raise the constant-gm
+  reference, and the input devices' current there outgrows the headroom of
+  the cascode, the steering unit and the common-gate device stacked under
+  vdd. On the drawn core at commit 396df4a (`make -k crossings`) S11 is
+  -5.4 dB, NF at code 255 is 8.2 dB and the gain steps are 1.6 dB off, while
+  the same crossing passed before the steering stage was added. The input
+  devices' reference legs (xmp22 and xmp29) were tried at three widths, with
+  rx_ac at the crossing and rx_noise at ss_hot and code 0 (`signoff sim` on
+  a copy of commit d7e40dd):
+
+  - 20 um: S11 -15.6 dB and NF 4.77 dB at the crossing, NF 6.08 dB at ss_hot;
+  - 24 um: S11 -10.8 dB and NF 5.00 dB at the crossing, NF 5.75 dB at ss_hot;
+  - 31 um, as built: S11 -5.4 dB at the crossing, NF 5.29 dB at ss_hot.
+
+  No width meets both, because the current follows the resistor corner as
+  its inverse square while NF at ss_hot needs it high with high resistors.
+  A fix needs a reference whose current follows the resistors less steeply,
+  or steering units with more headroom, which is a change to the drawn
+  input stage. The crossing stays on signoff/pending with these figures.
