@@ -676,8 +676,8 @@ Curves
 ------
 
 The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise,
-the model bench and gain_steps at tt on the extracted array) at commit
-0938a49, and the layout picture by `make layout-png`.
+the model bench and gain_steps at tt on the drawn core) at commit 4462908,
+and the layout pictures by `make layout-png`.
 
 .. image:: gain_tt.png
 .. image:: s11_tt.png

@@ -344,7 +344,7 @@ highest, stays below -18 dBm at every corner, with the oscillator pair's
 drain-to-gate voltage reaching the limit first.
 
 The curves below come from `make main` (rx_ac, rx_noise, the model and
-gain_steps at tt, on the extracted array, at commit 0938a49).
+gain_steps at tt, on the drawn core, at commit 4462908).
 
 ![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png) ![tuning](doc/tuning_tt.png) ![gain steps](doc/gain_steps_tt.png)
 
