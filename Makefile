@@ -26,7 +26,8 @@ test: rtl pytest rtl-test signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # drawn blocks, one Magic script each, rebuilt every time from their scripts
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+# every script in layout/ but the helpers that they share draws one block
+DRAWN := $(filter-out common,$(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
 
 layout: $(addprefix layout-,$(DRAWN))
 

@@ -1,11 +1,5 @@
-if {[info exists env(LNA_CG_GDS)]} {
-    set gds_path $env(LNA_CG_GDS)
-} else {
-    set gds_path build/gds/lna_cg.gds
-}
-file mkdir [file dirname $gds_path]
-units microns
-snap internal
+source layout/common.tcl
+set gds_path [gds_path lna_cg]
 
 # common-gate rows: 2.5 um fingers, finger pairs at 1.92 um
 set pitch 1.92
@@ -60,12 +54,6 @@ set mim_half 27.46
 # fingers, 384             poly, licon,     7.1 and 2 x 0.79, 2 cuts  0.334
 #                          mcon             and 2 cuts, 128 a finger
 # total                                                               0.448
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # via1 with met1 and met2 carried 0.06 um past it along y, which the finger
 # stripes, narrower than the via, do not give

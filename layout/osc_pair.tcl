@@ -1,17 +1,5 @@
-if {[info exists env(OSC_PAIR_GDS)]} {
-    set gds_path $env(OSC_PAIR_GDS)
-} else {
-    set gds_path build/gds/osc_pair.gds
-}
-file mkdir [file dirname $gds_path]
-units microns
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/common.tcl
+set gds_path [gds_path osc_pair]
 
 # a kit device centred on its origin at x y
 proc place {name device x y args} {

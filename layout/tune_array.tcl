@@ -1,11 +1,5 @@
-if {[info exists env(TUNE_ARRAY_GDS)]} {
-    set gds_path $env(TUNE_ARRAY_GDS)
-} else {
-    set gds_path build/gds/tune_array.gds
-}
-file mkdir [file dirname $gds_path]
-units microns
-snap internal
+source layout/common.tcl
+set gds_path [gds_path tune_array]
 
 # unit grid
 set pitch_x 12.76
@@ -31,12 +25,6 @@ set reach [expr {$finger / 2.0}]
 
 # switch cells outwards from the centre, bit and fingers
 set switches {0 2 1 4 2 8 3 16 4 32 5 64 6 64 6 64 7 64 7 64 7 64 7 64}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc column_x {k} {
     global pitch_x channel

@@ -47,7 +47,8 @@ passive-mixer load on each output, whose 2 kohm loads return to 0.6 V.
 
 The three blocks on the tank nodes are drawn: the tuning array, the input
 stage and the oscillator pair. Each is a short Magic script (layout/CELL.tcl)
-that places the kit's generated devices and draws the straps. `make layout`
+that places the kit's generated devices and draws the straps, with the
+output path and the painting helper in layout/common.tcl. `make layout`
 writes build/gds/CELL.gds for each, and `make extracted` runs Magic's
 capacitance-only extraction and joins the exactly parallel fingers and units
 (layout/merge_parallel.py, every parasitic capacitor kept) into
