@@ -1,6 +1,6 @@
 Beatank oscillator pair at code 63 in test mode: loop gain from the tank's admittance with the pair's tail off and on
 .include cells/bias.spice
-.include cells/lna_cg.spice
+.include build/extracted/lna_cg_merged.spice
 .include cells/gain_driver.spice
 .include cells/tune_driver.spice
 .include cells/limiter.spice

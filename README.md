@@ -187,8 +187,8 @@ lies across the coupling MIM and adds to it. The rest, 21 fF on gp and 20 fF
 on gn, compares with the 30 fF a gate that the schematic had estimated.
 
 pair_alone loads three copies of the drawn pair at code 63 in test mode with
-the board, the extracted array through tune_driver, lna_cg with gain_driver,
-the limiter and the bias cell, in one AC deck: one with the pair's itail at
+the board, the extracted array through tune_driver, the extracted input
+stage with gain_driver, the limiter and the bias cell, in one AC deck: one with the pair's itail at
 vss, one as code 63 runs (the base step and the code5 step), and one with the
 code5 step held off. It reads the differential admittance into out_p and
 out_n where the susceptance of the copy with its tail off rises through zero,
