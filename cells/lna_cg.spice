@@ -1,7 +1,7 @@
 .subckt lna_cg rf_inp rf_inn out_p out_n vbcg vbcas vbst s1 s2 s4 d1 d2 d4 vdd vss
 
 * common-gate pair, 96:1 copies of the four-finger bias reference
-* 2.8 mA each, 1/(gm+gmb) of 17.7 ohm at tt and 15.3 to 21 ohm over the corners
+* 3.1 mA each, for nf at ss_hot with the drawn stage's drain capacitance
 * 384 fingers of l = 0.35 um hold flicker to 7 % of the device noise at 172 MHz
 * and ss_hot, and run in moderate inversion, where this gm takes half the current
 * of a 128-finger device
