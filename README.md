@@ -62,8 +62,8 @@ Each drawn block has a configuration of its own (signoff/CELL.toml) with DRC
 in the kit's KLayout deck and in Magic's full rules, LVS against the cell's
 schematic, the extraction, one row on the block alone and a planted layout
 fault that LVS must catch. The figures below are from `signoff run` of the
-three configurations at commit 396df4a (`make signoff`), each ending SIGNOFF
-PASS.
+three configurations in the clean-clone CI run at commit 1c50393, each
+ending SIGNOFF PASS with its fault caught.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | Row alone | tt | Worst | Planted fault |
 |---|---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ code5 step held off. It reads the differential admittance into out_p and
 out_n where the susceptance of the copy with its tail off rises through zero,
 and prints loop_gain, the pair's negative conductance over that copy's loss,
 and loop_gain_base for the base step alone, which gates nothing. The figures
-are from `signoff run signoff/osc_pair.toml` at commit 396df4a.
+are from `signoff run signoff/osc_pair.toml` in the CI run at commit 1c50393.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -206,7 +206,9 @@ are from `signoff run signoff/osc_pair.toml` at commit 396df4a.
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` at commit
-396df4a, which met 34 of 34 spec items. The tuning array, the input stage and
+396df4a, which met 34 of 34 spec items. The clean-clone CI run at commit
+1c50393, on the same circuit, gave the same figures and ended SIGNOFF PASS
+(34 of 34 spec items, and the four planted faults caught). The tuning array, the input stage and
 the oscillator pair are simulated from their extraction (Magic, capacitance
 only, parallel devices merged by layout/merge_parallel.py), with the input
 stage's strap resistance in the board fixture, and every other cell from its
@@ -419,9 +421,9 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit be5c8f1 in a
-clean clone took 23 min 28 s and ended SIGNOFF PASS on both configurations,
-which run side by side.
+and its own wall time. On an 8-core machine its run at commit 1c50393 in a
+clean clone with an empty HOME took 26 min 21 s and ended SIGNOFF PASS on all
+four configurations, which run side by side.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
