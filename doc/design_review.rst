@@ -274,10 +274,10 @@ receive-mode stress and the self-test at a crossing) added these cases.
      - doc/crossings.rst holds runs of the 60 um oscillator pair, which the circuit no longer
        has.
      - stale record
-     - Until the crossings are run again on the drawn core, doc/crossings.rst and the README
-       say which circuit the table describes.
-     - the crossing table
-     - exists; rerun with the drawn core
+     - The crossings are run again on the drawn core (`make -k crossings` at commit 396df4a),
+       and doc/crossings.rst names that run.
+     - the crossing table; signoff/pending lists the rows missed at ss_hot_rc_low
+     - closed
 
 Departures from the plan
 ------------------------
