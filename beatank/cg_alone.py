@@ -3,9 +3,9 @@ import sys
 
 from beatank import measure, wrdata
 from beatank.cli import run
+from beatank.rx_ac import BAND
 
 VECTORS = ("term", "emf")
-BAND = (200e6, 512e6)
 
 
 def figures(path):
