@@ -153,10 +153,12 @@ gain_driver's schematics, into the board's tank.
 
 The drawn stage puts about 420 fF on each common-gate drain, against the
 10 fF that the schematic had estimated, most of it in the generated devices'
-own contact stripes (208 fF to the source and 112 fF to the gate). Capacitance
-there costs signal current and lets the steering units' noise through at the
-top of the band. With both drawn blocks and the input devices at 2.8 mA, NF at
-ss_hot and code 0 came to 5.491 dB against the 5.5 dB limit, so the input
+own contact stripes (208 fF to the source and 112 fF to the gate, in Magic's
+extraction at commit 8bcc5c7). Capacitance there costs signal current and
+lets the steering units' noise through at the top of the band. With both
+drawn blocks and the input devices at 2.8 mA, rx_noise (`signoff sim` at
+commit 8bcc5c7, extracted core) gave 5.491 dB at ss_hot and code 0 against
+the 5.5 dB limit, so the input
 devices now run at 3.1 mA a side (design notes, section Input stage layout).
 
 ![input stage layout](doc/lna_cg_layout.png)
