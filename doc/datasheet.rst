@@ -300,14 +300,12 @@ input match, the tank's load and the centre frequency stay where they are,
 and the receive power is the same at every step. In test mode, or with EN
 low, every group steers to the cascode and the pins are ignored.
 
-The table gives each step's figures at code 128 from gain_steps, p1db and
-p1db_low in `signoff run signoff/beatank.toml` at commit 396df4a, on
-transistors with the drawn core extracted. Gain is the loss from full gain at the
-centre, NF is from .noise at that step's centre with the source at 290 K, and
-the safe input is the available power at which a probed terminal pair first
-reaches 1.98 V. gain_steps gives the worst S11 and the least rejection over
-the four steps, so those are given as bounds at steps 1 to 3. The safe input
-was simulated at steps 0 and 3 only.
+The table gives each step's figures at code 128 from gain_steps in `signoff
+run signoff/beatank.toml` at commit 396df4a, on transistors with the drawn
+core extracted. Gain is the loss from full gain at the centre, and NF is from
+.noise at that step's centre with the source at 290 K. gain_steps gives the
+worst S11 and the least rejection over the four steps, so those are given as
+bounds at steps 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -355,12 +353,64 @@ was simulated at steps 0 and 3 only.
      - under 0.01
      - under 0.01
      - 0.14 (ss_hot, code 0)
-   * - Safe input, worst corner (dBm)
+
+P1dB and the safe input at every step come from p1db (g = 0), p1db_step1,
+p1db_step2 and p1db_low (g = 3), each run with `signoff sim` at commit
+b9ade6c at all four corners, on transistors with the drawn core extracted.
+The four benches share one deck, whose source steps through twelve powers,
+100 ns each after the first, raised by 6 dB for each step below full gain.
+The safe input is the available power at which a probed terminal pair first
+reaches 1.98 V, and it is lowest at ff_cold at every step and code. Each
+figure is the worst of the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Worst of four corners (dBm)
+     - g = 0
+     - g = 1
+     - g = 2
+     - g = 3
+   * - P1dB, code 0
+     - -11.3 (ss_hot)
+     - -7.2 (ff_cold)
+     - -2.7 (ff_cold)
+     - -5.8 (ff_cold)
+   * - P1dB, code 128
+     - -7.2 (ss_hot)
+     - -4.8 (ss_hot)
+     - -5.9 (ss_hot)
+     - -10.5 (ss_cold), reads low
+   * - P1dB, code 255
+     - -7.2 (ss_hot)
+     - -6.2 (ss_hot)
+     - -12.2 (ss_cold), reads low
+     - -13.5 (ss_cold), reads low
+   * - Safe input, code 0
+     - -20.4
+     - -14.2
+     - -7.9
+     - -4.5
+   * - Safe input, code 128
      - -15.9
-     - not simulated
-     - not simulated
+     - -9.6
+     - -4.5
+     - -4.5
+   * - Safe input, code 255
+     - -13.3
+     - -6.6
+     - -4.5
      - -4.6
-     - -20.4 at g = 0, code 0; -4.6 at g = 3 (ff_cold)
+
+The three figures marked as reading low come from the coarse start of the
+power list. In each, the gain is already 1.0 to 1.9 dB down at the second
+power, 16 dB above the first, and at codes 128 and 255 the tank has not
+settled from that jump when the window opens 60 ns later. The full-gain
+runs, which do not compress there, read that step 0.3 dB under the steps
+that follow at code 128 and 0.5 dB or more under them at code 255. The bench
+then places the point on a straight line across the 16 dB, so the true P1dB
+lies above the figure given.
 
 A step settles within 0.135 us (step_settle, ss_cold, code 128, full gain to
 g = 3 and back, with a -40 dBm tone at the centre, tone amplitude within
@@ -371,37 +421,58 @@ transistors at code 128 within 0.001 dB at every corner.
 Use with an AGC
 ~~~~~~~~~~~~~~~
 
-The tank's swing, and with it the stress on the devices on the tank, falls
-by 6 dB for each step, so a step raises the input at which the tank reaches
-a given swing by 6 dB. At g = 3 the rating is set by the steering twins,
-whose drains sit at vdd, and not by the tank. An AGC can take the step from
-the wanted signal's available power at the pins as below, which keeps every
-step at least 6 dB under the absolute maximum rating of the step above it.
-The limits for g = 1 and g = 2 are the g = 0 rating raised by 6 and 12 dB,
-not simulated.
+Each step lowers the tank's swing by 6 dB, and with it the voltage on the
+devices on the tank, so each step raises the safe input by 6 dB or more
+while a device on the tank sets it. The steering stage does not gain from a
+step, because the twins' drains sit at vdd and the common-gate drains below
+them swing with the input whatever the step. At ff_cold, where vdd is
+highest, it reaches 1.98 V near -4.5 dBm, and it sets the safe input from
+g = 2 at codes 128 and 255 and at g = 3 at every code. g = 3 therefore adds
+3.4 dB of rating over g = 2 at code 0 and none at codes 128 and 255.
+
+A lower step does not keep the input out of compression. The steering sits
+behind the common-gate device, whose signal current clips at its bias at
+every step. At codes 128 and 255, P1dB at steps 1 and 2 is never more than
+3.1 dB above its full-gain value at the same corner, and at g = 3 the gain is
+already 1.7 to 2.2 dB down at -3 dBm. Only at code 0, where the gain is highest and the
+tank compresses first at full gain (near -11 dBm), do steps 1 and 2 raise
+P1dB, to -7.2 and -2.7 dBm at the worst corner, before the input stage sets
+it again at g = 3. An AGC that steps down under a strong signal protects the
+devices, but the signal compresses at the input as it would at full gain.
+
+An AGC can take the step from the wanted signal's available power at the
+pins as below. Each step's upper level lies at least 6 dB under that step's
+own safe input at its worst code and corner, and the levels are 6 dB apart,
+as the steps are.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 30 14 22 34
 
    * - Wanted signal at the pins
      - Step
      - Gain below full gain
+     - Safe input of the step, worst code and corner
    * - below -27 dBm
      - g = 0
      - 0 dB
+     - -20.4 dBm (code 0)
    * - -27 to -21 dBm
      - g = 1
      - 6 dB
+     - -14.2 dBm (code 0)
    * - -21 to -15 dBm
      - g = 2
      - 12 dB
+     - -7.9 dBm (code 0)
    * - -15 to -11 dBm
      - g = 3
      - 18 dB
+     - -4.6 dBm (code 255)
 
 Above -11 dBm the part runs within 6 dB of its absolute maximum input at
-g = 3 (-4.6 dBm at ff_cold), and above -4.6 dBm it is outside its ratings.
+g = 3 (-4.6 dBm at ff_cold, code 255), and above -4.6 dBm it is outside its
+ratings.
 
 Absolute maximum ratings
 ------------------------

@@ -279,6 +279,42 @@ receive-mode stress and the self-test at a crossing) added these cases.
      - the crossing table; signoff/pending lists the rows missed at ss_hot_rc_low
      - closed
 
+A review of the gain steps, which ran the landed circuit at the lowest step,
+gave these cases on the input ratings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R20
+     - The AGC table rated the steps by device stress only. The input stage compresses first
+       at every step, because the steering sits behind the common-gate device, whose signal
+       current clips at its 2.8 mA bias. P1dB at g = 3 was about -7 dBm at ff_cold and code 128,
+       as at full gain, so an AGC that steps down for a -11 dBm signal gains no linearity.
+     - datasheet; a user's wrong expectation
+     - The datasheet's gain-step table gives P1dB at every step and at codes 0, 128 and 255,
+       and the AGC text says what a step buys (tank swing and device stress) and what it does
+       not (input compression).
+     - p1db at each step: p1db, p1db_step1, p1db_step2 and p1db_low print p1db_dbm at
+       codes 0, 128 and 255 at every corner
+     - exists; at g = 3, codes 128 and 255, the bench's coarse first step reads P1dB low
+   * - R21
+     - The safe input at g = 1 and g = 2 was the full-gain rating raised by 6 and 12 dB, not
+       simulated. At g = 3 the steering twins set the rating, not the tank, so the ratings do
+       not step by the 6 dB that the AGC table assumed.
+     - datasheet figure from no run
+     - safe_dbm is simulated at every step, and the AGC table is built from those runs at the
+       worst code and corner, each step's upper level at least 6 dB under its own safe input.
+     - rows safe_step1 (at least -15 dBm), safe_step2 (at least -9 dBm) and safe_low at codes
+       0, 128 and 255 at every corner
+     - exists
+
 Departures from the plan
 ------------------------
 
