@@ -5,8 +5,10 @@ over 1,600 of them, which slows every transient of the whole circuit several
 times over. Devices of one model, with equal sizes and equal terminals, are
 exactly parallel, so each group becomes one instance with mult and m set to
 its count. A MOS finger's drain and source are exchanged where Magic wrote
-them the other way round, which the device's symmetry allows. Every parasitic
-capacitor is kept as written. The output is generated, and lives in build/.
+them the other way round, which the device's symmetry allows. Resistors are
+kept one an instance, because the kit's fixed-width resistor wrappers pass no
+multiplier to the resistance. Every parasitic capacitor is kept as written.
+The output is generated, and lives in build/.
 """
 
 import argparse
@@ -72,17 +74,21 @@ def merge(text, ground="vss"):
     lines = logical_lines(text)
     out = []
     groups = OrderedDict()
+    resistors = []
     body_at = None
     devices = 0
     for line in lines:
         head = line[:1].upper()
         if head == "X" and not line.lower().startswith(".subckt"):
             name, nodes, model, values = split_instance(line)
-            key = group_key(nodes, model, values, ground)
-            groups.setdefault(key, []).append(name)
             devices += 1
             if body_at is None:
                 body_at = len(out)
+            if "__res_" in model:
+                resistors.append(line)
+                continue
+            key = group_key(nodes, model, values, ground)
+            groups.setdefault(key, []).append(name)
             continue
         if line.lower().startswith(".ends") and body_at is None:
             body_at = len(out)
@@ -97,6 +103,7 @@ def merge(text, ground="vss"):
         if count > 1:
             fields += [f"mult={count}", f"m={count}"]
         merged.append(" ".join(fields))
+    merged += resistors
     summary = f"* {devices} extracted devices merged into {len(merged)} instances by layout/merge_parallel.py"
     return "\n".join(out[:body_at] + [summary] + merged + out[body_at:]) + "\n", devices, len(merged)
 

@@ -51,6 +51,21 @@ def test_capacitors_and_ports_kept():
     assert text.rstrip().endswith(".ends pair")
 
 
+def test_parallel_resistors_kept_apart():
+    # the kit's wrapped resistor gives one resistance whatever its m, so each stays its own instance
+    source = "\n".join([
+        ".subckt hold vmid a7 vss",
+        "X0 vmid a7 vss sky130_fd_pr__res_high_po_0p35 l=215",
+        "X1 vmid a7 vss sky130_fd_pr__res_high_po_0p35 l=215",
+        ".ends hold",
+    ])
+    text, devices, merged = merge_parallel.merge(source)
+    rows = instances(text)
+
+    assert devices == merged == len(rows) == 2
+    assert all(count(row) == 1 and "mult=2" not in row for row in rows)
+
+
 def test_multiplied_device_refused():
     source = "\n".join([".subckt one a b", "X0 a b sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 m=2", ".ends one"])
     with pytest.raises(merge_parallel.NetlistError):
