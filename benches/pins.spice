@@ -32,3 +32,32 @@ E1 s1 vss vdd vss {floor(gain/2)%2}
 R0 s0 g0 1k
 R1 s1 g1 1k
 .ends gainpins
+
+* code pins stepped as the sequencer steps them: code_a, code_b from t_on and code_c
+* from t_off, with 1 ns edges through its 1 kohm output and levels that follow the supply
+.subckt codesteps c0 c1 c2 c3 c4 c5 c6 c7 vdd vss code_a=0 code_b=0 code_c=0 t_on=20n t_off=1u
+V0 u0 vss pwl(0 {floor(code_a/1)%2} {t_on} {floor(code_a/1)%2} {t_on+1n} {floor(code_b/1)%2} {t_off} {floor(code_b/1)%2} {t_off+1n} {floor(code_c/1)%2})
+B0 s0 vss v=v(u0,vss)*v(vdd,vss)
+R0 s0 c0 1k
+V1 u1 vss pwl(0 {floor(code_a/2)%2} {t_on} {floor(code_a/2)%2} {t_on+1n} {floor(code_b/2)%2} {t_off} {floor(code_b/2)%2} {t_off+1n} {floor(code_c/2)%2})
+B1 s1 vss v=v(u1,vss)*v(vdd,vss)
+R1 s1 c1 1k
+V2 u2 vss pwl(0 {floor(code_a/4)%2} {t_on} {floor(code_a/4)%2} {t_on+1n} {floor(code_b/4)%2} {t_off} {floor(code_b/4)%2} {t_off+1n} {floor(code_c/4)%2})
+B2 s2 vss v=v(u2,vss)*v(vdd,vss)
+R2 s2 c2 1k
+V3 u3 vss pwl(0 {floor(code_a/8)%2} {t_on} {floor(code_a/8)%2} {t_on+1n} {floor(code_b/8)%2} {t_off} {floor(code_b/8)%2} {t_off+1n} {floor(code_c/8)%2})
+B3 s3 vss v=v(u3,vss)*v(vdd,vss)
+R3 s3 c3 1k
+V4 u4 vss pwl(0 {floor(code_a/16)%2} {t_on} {floor(code_a/16)%2} {t_on+1n} {floor(code_b/16)%2} {t_off} {floor(code_b/16)%2} {t_off+1n} {floor(code_c/16)%2})
+B4 s4 vss v=v(u4,vss)*v(vdd,vss)
+R4 s4 c4 1k
+V5 u5 vss pwl(0 {floor(code_a/32)%2} {t_on} {floor(code_a/32)%2} {t_on+1n} {floor(code_b/32)%2} {t_off} {floor(code_b/32)%2} {t_off+1n} {floor(code_c/32)%2})
+B5 s5 vss v=v(u5,vss)*v(vdd,vss)
+R5 s5 c5 1k
+V6 u6 vss pwl(0 {floor(code_a/64)%2} {t_on} {floor(code_a/64)%2} {t_on+1n} {floor(code_b/64)%2} {t_off} {floor(code_b/64)%2} {t_off+1n} {floor(code_c/64)%2})
+B6 s6 vss v=v(u6,vss)*v(vdd,vss)
+R6 s6 c6 1k
+V7 u7 vss pwl(0 {floor(code_a/128)%2} {t_on} {floor(code_a/128)%2} {t_on+1n} {floor(code_b/128)%2} {t_off} {floor(code_b/128)%2} {t_off+1n} {floor(code_c/128)%2})
+B7 s7 vss v=v(u7,vss)*v(vdd,vss)
+R7 s7 c7 1k
+.ends codesteps

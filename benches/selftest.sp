@@ -48,24 +48,33 @@ adac [d_pass d_sdo d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * the sequencer's code outputs, through an estimated 1 kohm of output cell and wire
-r0 s0 c0 1k
-r1 s1 c1 1k
-r2 s2 c2 1k
-r3 s3 c3 1k
-r4 s4 c4 1k
-r5 s5 c5 1k
-r6 s6 c6 1k
-r7 s7 c7 1k
+* In receive mode the sequencer passes the pins straight through, so the array
+* holds the pins' code from power-up. The co-simulation drives its outputs from
+* its first event only, so the pins stand in for them until 2 ns, by when both agree.
+bh0 h0 0 v = time < 2n ? v(p0) : v(s0)
+bh1 h1 0 v = time < 2n ? v(p1) : v(s1)
+bh2 h2 0 v = time < 2n ? v(p2) : v(s2)
+bh3 h3 0 v = time < 2n ? v(p3) : v(s3)
+bh4 h4 0 v = time < 2n ? v(p4) : v(s4)
+bh5 h5 0 v = time < 2n ? v(p5) : v(s5)
+bh6 h6 0 v = time < 2n ? v(p6) : v(s6)
+bh7 h7 0 v = time < 2n ? v(p7) : v(s7)
+r0 h0 c0 1k
+r1 h1 c1 1k
+r2 h2 c2 1k
+r3 h3 c3 1k
+r4 h4 c4 1k
+r5 h5 c5 1k
+r6 h6 c6 1k
+r7 h7 c7 1k
 
 * one transient only, because the co-simulation runs once an ngspice session
 * it stops once the sequencer has read the first count; 6 us is far beyond that
 * time step about 1/30 of the period expected at this code
 .param tmax={55.6p*sqrt(1+0.038*code)}
 .tran 10p 6u 0 {tmax}
-.save vdd rf_inp rf_inn out_p out_n bias_ok valid c0 c1 c2 c3 c4 c5 c6 c7
+.save rf_inp rf_inn bias_ok valid c0 c1 c2 c3 c4 c5 c6 c7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ xdut.xlna.cp xdut.xlna.cn xdut.vbcas xdut.xosc.gp xdut.xosc.gn xdut.xosc.tail
-+ xdut.xarray.ap7 xdut.b7 xboard.mp
 
 .control
 set num_threads=1
@@ -116,15 +125,13 @@ meas tran bottom min v(out_p) from=$&swing_from to=$&tend
 let swing_pk_v = (top-bottom)/2
 print osc_start_us swing_pk_v
 
-* terminal pairs that the tank swing stresses
-let cascode_vds_v = max(vecmax(v(out_p)-v(xdut.xlna.cp)), vecmax(v(out_n)-v(xdut.xlna.cn)))
-let cascode_vdg_v = max(vecmax(v(out_p)-v(xdut.vbcas)), vecmax(v(out_n)-v(xdut.vbcas)))
-let pair_vdg_v = max(vecmax(v(out_p)-v(xdut.xosc.gp)), vecmax(v(out_n)-v(xdut.xosc.gn)))
-let pair_vds_v = max(vecmax(v(out_p)-v(xdut.xosc.tail)), vecmax(v(out_n)-v(xdut.xosc.tail)))
-let pair_vgs_v = max(vecmax(v(xdut.xosc.gp)-v(xdut.xosc.tail)), vecmax(v(xdut.xosc.gn)-v(xdut.xosc.tail)))
-let array_vdg_v = vecmax(abs(v(xdut.xarray.ap7)-v(xdut.b7)))
-let mixer_vgs_v = vecmax(v(vdd)-v(xboard.mp))
-let vdev_max_v = max(max(max(cascode_vds_v, cascode_vdg_v), max(pair_vdg_v, pair_vds_v)), max(max(pair_vgs_v, array_vdg_v), mixer_vgs_v))
-print cascode_vds_v cascode_vdg_v pair_vdg_v pair_vds_v pair_vgs_v array_vdg_v mixer_vgs_v vdev_max_v
+.endc
+
+.include benches/stress.spice
+
+.control
+let vdev_max_v = vecmax(stress)
+let on_switch_max_v = vecmax(on_switch)
+print vdev_max_v on_switch_max_v
 .endc
 .end

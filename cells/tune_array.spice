@@ -10,6 +10,8 @@
 * junction areas and perimeters as extracted, 1.98 um2 and 12.33 um a finger
 * bits 6 and 7 are copies of a 32-unit switch, the widest the models take
 * 200k hold to vmid keeps an off node between the rails at full swing
+* bits 6 and 7 have two and four holds in parallel, so that every plate from bit 5
+* up recovers to vmid with a time constant near 1.3 us after its switch turns off
 
 * p half
 XCP0 out_p ap0 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=1 m=1
@@ -32,10 +34,10 @@ XSP5 ap5 b5 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.
 XRP5 ap5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
 XCP6 out_p ap6 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=64 m=64
 XSP6 ap6 b6 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.72 pd=789.12 ps=789.12 mult=2 m=2
-XRP6 ap6 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
+XRP6 ap6 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215 mult=2 m=2
 XCP7 out_p ap7 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=128 m=128
 XSP7 ap7 b7 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.72 pd=789.12 ps=789.12 mult=4 m=4
-XRP7 ap7 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
+XRP7 ap7 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215 mult=4 m=4
 
 * n half
 XCN0 out_n an0 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=1 m=1
@@ -58,9 +60,9 @@ XSN5 an5 b5 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.
 XRN5 an5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
 XCN6 out_n an6 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=64 m=64
 XSN6 an6 b6 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.72 pd=789.12 ps=789.12 mult=2 m=2
-XRN6 an6 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
+XRN6 an6 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215 mult=2 m=2
 XCN7 out_n an7 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 mult=128 m=128
 XSN7 an7 b7 vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=64 ad=126.72 as=126.72 pd=789.12 ps=789.12 mult=4 m=4
-XRN7 an7 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215
+XRN7 an7 vmid vss sky130_fd_pr__res_high_po w=0.35 l=215 mult=4 m=4
 
 .ends tune_array

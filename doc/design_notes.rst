@@ -196,6 +196,92 @@ Test-mode loop gain of 1.70 at ss_hot, code 63 (model).
   Fix: attempt 3. The pair now adds about 0.25 pF a side against
   the architecture's 60 fF, which costs code 0 about 6 MHz at ss_hot.
 
+Code steps
+----------
+
+The figures in these notes come from `signoff sim` of code_step and selftest
+on the working tree of the change that brought the code-step bench, and from
+scratch decks on the whole circuit where a note says so. The decks were not
+kept.
+
+A full-scale code step rang the tank.
+  Bit 7's gate rose in 6.1 ns and its bottom plate fell by vmid in 0.83 ns at
+  ff_cold, within one period of the tank at code 255, so the charge pulled
+  through the MIMs rang out_p from 1.16 V to 2.87 V and put 2.12 V on the
+  board's mixer switch (scratch deck, receive mode, 0 to 255). On the
+  switch's Miller plateau the plate slews at the gate current over cgd, so
+  a slower gate alone does not slow the plate. Fix: each output stage of
+  tune_driver charges the switch gate from a pfet current source and
+  discharges it through an nfet source, each bit's current in proportion to
+  its switch width. Bit 7's plate now falls over 87 ns at ff_cold and 132 ns
+  at ss_cold (10 to 90 %), and the kick after 0 to 255 is under 1.5 mV at
+  every corner.
+
+Narrow current sources ran the small bits' plates early.
+  With every bit's source built from fingers of 0.5 um to 64 um at one
+  length, bit 0's plate fell halfway 100 ns before bit 7's at ff_cold. The
+  kit's pfet carries up to four times more current per micron in a single
+  narrow finger than in a wide multi-finger device. Fix: bits 3 to 7 use
+  fingers of 2 um (1 um for the nfet sources), two to 32 of them, and bits 0
+  to 2 are set by width and length. Every plate's halfway point now lies
+  within 17 % of bit 7's at ff_cold and 12 % at ss_cold.
+
+Centre 0.27 % low 10 us after 255 to 0.
+  A switch that turns off leaves its plate at 0 V, and the plate recovers to
+  vmid through its hold. With one 200 kohm hold a bit, bit 7's plate took
+  about 5 us, and its junction capacitance held the centre low. With bit 7's
+  hold halved the centre was still 0.27 % low after 10 us at ff_cold and
+  0.81 % at ss_cold (code_step probes). Fix: bits 6 and 7 have two and four
+  holds in parallel, so every plate from bit 5 up recovers with about the
+  same time constant, near 1.3 us. code_settle is now 4.2 us at ff_cold and
+  7.7 us at ss_hot. Each hold loads the tank through its MIM with about
+  3 uS, so the six added holds add about 20 uS a side at codes where bits 6
+  and 7 are off, about 3 % of the tank's loss at code 0.
+
+Parallel hold resistors simulated as one.
+  The extracted array's four bit 7 holds came out of layout/merge_parallel.py
+  as one res_high_po_0p35 instance with mult=4 and m=4. The kit's
+  fixed-width wrapper passes mult to the resistor, which uses it only for
+  mismatch, and ngspice does not carry m through the wrapper, so the merged
+  netlist held one 200 kohm hold, and the centre's recovery did not change.
+  Fix: merge_parallel keeps every resistor one an instance.
+
+The oscillator stopped at 127 to 128 in test mode.
+  With the pull-down left fast, bits 0 to 6 turned off in a few ns while bit
+  7 turned on over a microsecond, so the tank passed through the
+  capacitance of code 0 between the two codes. With the tail steps on the
+  slow code lines the tail fell to its base step there, and the oscillation
+  stopped for 0.4 us at tt. With the tail steps on the code pins instead,
+  the swing rose to 0.91 V a side (2.71 V on out_p) before the oscillation
+  stopped. Fix: the pull-down is a current source of the pull-up's size. A
+  gate that turns off takes longer to reach the threshold from vdd than a
+  gate that turns on takes from vss, so a carry makes before it breaks and
+  the capacitance never falls below the lower code's. code_kick in test
+  mode is now under 0.3 mV at every corner, and the tail steps stay on the
+  code lines.
+
+Steering twins at 1.9802 V in test mode at ff_cold.
+  In test mode the input stage is off, its drains xp and xn sit at vss, and
+  a steering twin holds vdd from drain to source. The tank's swing couples
+  0.2 mV below vss onto xp, so the twin read 1.9802 V at 127 to 128 and 191
+  to 192 at ff_cold, where vdd is 1.98 V. The pair reads the supply as any
+  off logic gate does, and no signal drives its source. Fix: the stress
+  probes report the twins with the on switches (on_switch_max_v) whenever
+  vbcg is below a tenth of the supply, and with the steering units
+  otherwise.
+
+The self-test's receive record rang a tank still near code 0.
+  The co-simulated sequencer drives its code outputs from its first event,
+  so the array received its code at the start of the run, and the receive
+  centre's pulse at 20 ns was recorded while the plates fell. The same
+  step put 2.11 V on the mixer switch at code 255 and 2.05 V at code 128 at
+  ff_cold, and an on switch of the array read 1.982 V against a probe that
+  took it as off. Fix: the bench's code lines take the code pins until 2 ns,
+  by when the sequencer drives the same code, so the array holds its code
+  from the operating point. The probes are the p1db bench's, with an on
+  switch kept apart. device_voltage is 1.968 V at ff_cold and code 255, set
+  by the limiter's first stage, whose drain swings to its supply.
+
 Input stage layout
 ------------------
 
@@ -539,26 +625,6 @@ On switches in the p1db bench.
   vdd and a drain that its own channel holds at vss, so it reads the supply
   plus the ripple across its on resistance. p1db keeps these out of safe_dbm
   and prints them as on_switch_max_v, 2.00 V at 0 dBm at ff_cold, code 128.
-
-On-switch gate to drain of 1.982 V at ff_cold.
-  With a bit's switch on, its gate is at vdd and its drain rings a few
-  millivolts below vss in test mode, so the pair reaches 1.982 V at codes 128
-  and 255 at ff_cold (selftest prints it as array_vdg_v). The device_voltage
-  row is taken at code 0 only, where bit 7 is off. On the extracted array the
-  sign-off run at commit b5a99c7 gave 1.982 V at ff_cold and the crossing run
-  1.981 V at ff_cold_rc_high. The excess over 1.98 V is the ringing of an on
-  switch's drain below vss, with the gate at the highest supply.
-
-Mixer switch at 2.11 V in test mode at code 255, ff_cold.
-  The selftest bench probes the board's mixer switch, whose gate sits at vdd,
-  and its source swings below vss in test mode at the codes where the array
-  holds most of the tank's capacitance. At ff_cold it reads 2.05 V at code 128
-  and 2.11 V at code 255, at full gain and at the lowest gain step alike
-  (`signoff run` at commit 0c3b206). The device_voltage row and the new
-  selftest_low_voltage row are taken at code 0, where the swing is largest,
-  and the code 255 point is printed as the stretch row
-  selftest_low_voltage_edge.
-
 
 Input stage out of saturation at the crossing ss_hot_rc_low.
   Slow devices at 105 C and 1.62 V with low resistors raise the constant-gm

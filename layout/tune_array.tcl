@@ -196,11 +196,16 @@ set res_x [expr {[column_x 17] + $unit_w + 1.5 + 3.855}]
 set res_y 109.355
 box [format %.3fum [expr {$res_x - 3.645}]] [format %.3fum [expr {$res_y - 110.145}]] \
     [format %.3fum [expr {$res_x - 3.645}]] [format %.3fum [expr {$res_y - 110.145}]]
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 hold w 0.35 l 215 nx 8
+# bits 6 and 7 have two and four holds in parallel, so that their plates recover as fast as bit 5's
+set hold_bits {0 1 2 3 4 5 6 6 7 7 7 7}
+set hold_span [expr {0.83 * ([llength $hold_bits] - 8)}]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 hold w 0.35 l 215 nx [llength $hold_bits]
 select clear
-set centre_x [expr {$res_x + 3.855 + 0.6}]
-for {set bit 0} {$bit < 8} {incr bit} {
-    set x [expr {$res_x - 2.905 + 0.83 * $bit}]
+set centre_x [expr {$res_x + $hold_span + 3.855 + 0.6}]
+set index 0
+foreach bit $hold_bits {
+    set x [expr {$res_x - 2.905 + 0.83 * $index}]
+    incr index
     lassign [bus_range $bit] bottom top
     rect via1 [expr {$x - 0.13}] [expr {$res_y - 109.4}] [expr {$x + 0.13}] [expr {$res_y - 107.6}]
     rect m2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$res_y - 107.55}]
@@ -210,7 +215,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
 rect m2 [expr {$res_x - 3.205}] [expr {$res_y + 107.5}] $centre_x [expr {$res_y + 109.5}]
 
 # resistor ring to the source band
-set ring [expr {$res_x + 3.645}]
+set ring [expr {$res_x + $hold_span + 3.645}]
 rect mcon [expr {$ring - 0.085}] [expr {$res_y - 100.0}] [expr {$ring + 0.085}] [expr {$res_y - 98.0}]
 rect m1 [expr {$ring - 0.165}] [expr {$res_y - 100.1}] [expr {$ring + 0.165}] [expr {$res_y - 97.9}]
 rect via1 [expr {$ring - 0.13}] [expr {$res_y - 100.0}] [expr {$ring + 0.13}] [expr {$res_y - 98.0}]

@@ -29,8 +29,8 @@ receiver's AGC by steering part of the input current into the supply.
 | lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), a steering stage of eight units of 10 um by 0.7 um a side between each common-gate drain and its cascode (one always on, groups of 1, 2 and 4 with twins that dump into vdd), cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on vbcg, vbcas and vbst |
 | bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg (its reference's drain held under a copy of a steering unit), vbcas (vdd whenever the bias runs), vbst, itail and bias_ok |
 | gain_driver | cells/gain_driver.spice | Static decode of g0 and g1 into the steering gates, powered from vbst, so each line swings between vss and vbst; with rx_on low every group steers to the cascode and no twin conducts |
-| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm |
-| tune_driver | cells/tune_driver.spice | Two inverters a bit, sized for the switch gates, and the vmid divider |
+| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm (two and four holds in parallel for bits 6 and 7) |
+| tune_driver | cells/tune_driver.spice | An input inverter a bit and an output stage whose pull-up and pull-down are current sources in proportion to the bit's switch width, from one resistor reference, so that every plate falls over about 100 ns; the vmid divider |
 | osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs whose bottom plates sit on the tank, gate bias at vdd in test mode and vdd/2 in receive mode, five tail currents from code 7:5 by mirror ratio (0.85 mA for codes 0 to 31, 1.05 mA for codes 32 to 63, then 1.35, 1.55 and 2.05 mA), the code5 step decoded in the cell |
 | limiter | cells/limiter.spice | MIM-coupled from both outputs, two resistor-loaded gain stages, two inverters, powered only in test mode |
 | prescaler | cells/prescaler.spice | Two TSPC divide-by-2 stages |
