@@ -128,7 +128,7 @@ strap resistance in series at each pin, and every other cell from its
 schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 396df4a, on transistors with the drawn core extracted:
+Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 22797f1, on transistors with the drawn core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -141,22 +141,22 @@ Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 396
      - Worst of four corners
      - Limit
    * - Gain, pins to tank at centre (dB)
-     - 32.1
+     - 32.0
      - 26.7
      - 24.3
      - 21.4 (ss_hot, code 255)
      - at least 12
    * - Centre frequency (MHz)
-     - 538.5
-     - 238.4
+     - 537.9
+     - 238.3
      - 178.3
-     - 523.5 (ss_hot, code 0), 190.0 (ff_cold, code 255)
+     - 522.8 (ss_hot, code 0), 190.0 (ff_cold, code 255)
      - at least 512 at code 0, at most 200 at code 255
    * - Rejection 20 % above centre (dB)
-     - 15.6
+     - 15.5
      - 16.8
      - 16.8
-     - 15.3 (ff_cold, code 0)
+     - 15.1 (ff_cold, code 0)
      - at least 10
    * - Worst S11, 200 to 512 MHz (dB)
      - -16.0
@@ -168,7 +168,7 @@ Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 396
      - 4.06
      - 3.84
      - 3.94
-     - 5.29 (ss_hot, code 0)
+     - 5.30 (ss_hot, code 0)
      - 5.5 or less (4.6 stretch)
    * - Input P1dB (dBm, stretch)
      -
@@ -188,7 +188,7 @@ The columns are at tt.
      - Worst of four corners
      - Limit
    * - Receive power (mW)
-     - 11.4
+     - 11.5
      -
      - 30 or less
    * - Transient gain from power-up, code 128 (dB)
@@ -204,11 +204,11 @@ The columns are at tt.
      - 46.6 (ss_cold, code 255)
      - at least 20
    * - Tank capacitance ratio, code 255 over code 0
-     - 9.12
-     - 8.51 (ff_cold)
+     - 9.10
+     - 8.49 (ff_cold)
      - at least 8
    * - P/N centre-frequency imbalance, 30 samples (%)
-     - 0.012
+     - 0.016
      -
      - 1 or less
 
@@ -223,16 +223,20 @@ Test mode and the model, from the same run:
      - Worst of four corners
      - Limit
    * - Count against receive centre, codes 0, 128, 255 (%, transistors)
-     - 0.57
-     - 0.57 (ss_hot, code 0)
+     - 0.69
+     - 1.12 (ss_cold, code 0)
      - within 5
+   * - Largest test-mode terminal pair, codes 0, 128, 255, an on switch apart (V, transistors)
+     - 1.79
+     - 1.968 (ff_cold, code 255)
+     - 1.98 or less
    * - Largest test-mode terminal pair, code 0 at 105 C (V, transistors)
      -
-     - 1.952 (ff_cold)
+     - 1.966 (ff_cold)
      - 1.98 or less
    * - Test-mode swing a side, codes 0, 128, 255 (V, transistors)
-     - 0.40 to 0.48
-     - 0.26 (ss_cold, code 255) to 0.64 (ff_cold, code 0, 105 C)
+     - 0.40 to 0.47
+     - 0.26 (ss_cold, code 255) to 0.63 (ff_cold, code 0, 105 C)
      -
    * - Loop gain, least of 256 codes (model)
      - 2.91
@@ -243,12 +247,12 @@ Test mode and the model, from the same run:
      - yes
      -
    * - Deepest crossing of adjacent codes below peak (dB, model)
-     - 0.42
-     - 0.53 (ss_hot, codes 0 and 1)
+     - 0.41
+     - 0.51 (ss_hot)
      - 1 or less
    * - Model centre against transistors, codes 0, 128, 255 (%)
-     - 0.022
-     - 0.022 (ff_cold)
+     - 0.027
+     - 0.027 (tt)
      - 2 or less
 
 The count error is taken with the short sequencer parameters of the bench
@@ -355,13 +359,14 @@ bounds at steps 1 to 3.
      - 0.14 (ss_hot, code 0)
 
 P1dB and the safe input at every step come from p1db (g = 0), p1db_step1,
-p1db_step2 and p1db_low (g = 3), each run with `signoff sim` at commit
-b9ade6c at all four corners, on transistors with the drawn core extracted.
-The four benches share one deck, whose source steps through twelve powers,
-100 ns each after the first, raised by 6 dB for each step below full gain.
-The safe input is the available power at which a probed terminal pair first
-reaches 1.98 V, and it is lowest at ff_cold at every step and code. Each
-figure is the worst of the four corners.
+p1db_step2 and p1db_low (g = 3) in `signoff run signoff/beatank.toml` at
+commit 22797f1, on transistors with the drawn core extracted. The four
+benches share one deck, whose source steps through twelve powers, raised by
+6 dB for each step below full gain. The second power lies 16 dB above the
+first and is held for 200 ns, so that the tank settles before its window,
+and the rest for 100 ns each. The safe input is the available power at which
+a probed terminal pair first reaches 1.98 V, and it is lowest at ff_cold at
+every step and code. Each figure is the worst of the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -373,44 +378,35 @@ figure is the worst of the four corners.
      - g = 2
      - g = 3
    * - P1dB, code 0
-     - -11.3 (ss_hot)
-     - -7.2 (ff_cold)
-     - -2.7 (ff_cold)
-     - -5.8 (ff_cold)
+     - -11.4 (ss_hot)
+     - -7.1 (ff_cold)
+     - -2.8 (ff_cold)
+     - -5.5 (ff_cold)
    * - P1dB, code 128
      - -7.2 (ss_hot)
      - -4.8 (ss_hot)
      - -5.9 (ss_hot)
-     - -10.5 (ss_cold), reads low
+     - -6.6 (ss_hot)
    * - P1dB, code 255
-     - -7.2 (ss_hot)
+     - -7.1 (ss_hot)
      - -6.2 (ss_hot)
-     - -12.2 (ss_cold), reads low
-     - -13.5 (ss_cold), reads low
+     - -6.6 (ss_hot)
+     - -6.5 (ss_hot)
    * - Safe input, code 0
-     - -20.4
-     - -14.2
-     - -7.9
-     - -4.5
+     - -20.3
+     - -14.1
+     - -7.8
+     - -4.6
    * - Safe input, code 128
-     - -15.9
-     - -9.6
+     - -15.8
+     - -9.5
      - -4.5
-     - -4.5
+     - -4.6
    * - Safe input, code 255
      - -13.3
      - -6.6
      - -4.5
      - -4.6
-
-The three figures marked as reading low come from the coarse start of the
-power list. In each, the gain is already 1.0 to 1.9 dB down at the second
-power, 16 dB above the first, and at codes 128 and 255 the tank has not
-settled from that jump when the window opens 60 ns later. The full-gain
-runs, which do not compress there, read that step 0.3 dB under the steps
-that follow at code 128 and 0.5 dB or more under them at code 255. The bench
-then places the point on a straight line across the 16 dB, so the true P1dB
-lies above the figure given.
 
 A step settles within 0.135 us (step_settle, ss_cold, code 128, full gain to
 g = 3 and back, with a -40 dBm tone at the centre, tone amplitude within
@@ -428,16 +424,16 @@ step, because the twins' drains sit at vdd and the common-gate drains below
 them swing with the input whatever the step. At ff_cold, where vdd is
 highest, it reaches 1.98 V near -4.5 dBm, and it sets the safe input from
 g = 2 at codes 128 and 255 and at g = 3 at every code. g = 3 therefore adds
-3.4 dB of rating over g = 2 at code 0 and none at codes 128 and 255.
+3.2 dB of rating over g = 2 at code 0 and none at codes 128 and 255.
 
 A lower step does not keep the input out of compression. The steering sits
 behind the common-gate device, whose signal current clips at its bias at
 every step. At codes 128 and 255, P1dB at steps 1 and 2 is never more than
-3.1 dB above its full-gain value at the same corner, and at g = 3 the gain is
-already 1.7 to 2.2 dB down at -3 dBm. Only at code 0, where the gain is highest and the
-tank compresses first at full gain (near -11 dBm), do steps 1 and 2 raise
-P1dB, to -7.2 and -2.7 dBm at the worst corner, before the input stage sets
-it again at g = 3. An AGC that steps down under a strong signal protects the
+3.1 dB above its full-gain value at the same corner, and at g = 3 it lies
+within 1.4 dB of it. Only at code 0, where the gain is highest and the tank
+compresses first at full gain (near -11 dBm), do steps 1 and 2 raise P1dB,
+to -7.1 and -2.8 dBm at the worst corner, before the input stage sets it
+again at g = 3 (-5.5 dBm). An AGC that steps down under a strong signal protects the
 devices, but the signal compresses at the input as it would at full gain.
 
 An AGC can take the step from the wanted signal's available power at the
@@ -456,15 +452,15 @@ as the steps are.
    * - below -27 dBm
      - g = 0
      - 0 dB
-     - -20.4 dBm (code 0)
+     - -20.3 dBm (code 0)
    * - -27 to -21 dBm
      - g = 1
      - 6 dB
-     - -14.2 dBm (code 0)
+     - -14.1 dBm (code 0)
    * - -21 to -15 dBm
      - g = 2
      - 12 dB
-     - -7.9 dBm (code 0)
+     - -7.8 dBm (code 0)
    * - -15 to -11 dBm
      - g = 3
      - 18 dB
@@ -488,12 +484,18 @@ Absolute maximum ratings
      - 1.98 V
      - the kit's 1.8 V device rating
    * - Available RF input power, any code, full gain
-     - -20.4 dBm
+     - -20.3 dBm
      - p1db safe_dbm at code 0, ff_cold, where the oscillator pair's drain-to-gate voltage
        first reaches 1.98 V
    * - Available RF input power, code 128, full gain
-     - -15.9 dBm
+     - -15.8 dBm
      - p1db safe_dbm, worst corner (ff_cold)
+   * - Available RF input power, any code, gain step 1
+     - -14.1 dBm
+     - p1db_step1 safe_dbm at code 0, ff_cold
+   * - Available RF input power, any code, gain step 2
+     - -7.8 dBm
+     - p1db_step2 safe_dbm at code 0, ff_cold
    * - Available RF input power, any code, gain step 3
      - -4.6 dBm
      - p1db_low safe_dbm at ff_cold, where a steering twin's drain-source voltage first
@@ -502,8 +504,9 @@ Absolute maximum ratings
      - -40 to 105 C
      -
 
-The input ratings come from p1db and p1db_low in `signoff run
-signoff/beatank.toml` at commit 396df4a, on transistors with the drawn core extracted. The tank swings far
+The input ratings come from p1db, p1db_step1, p1db_step2 and p1db_low in
+`signoff run signoff/beatank.toml` at commit 22797f1, on transistors with the
+drawn core extracted. The tank swings far
 above the supply before the gain compresses, so the input ratings are set by
 device voltage, not by compression. safe_dbm is the
 available power at which the largest probed terminal pair of a device on the
@@ -516,7 +519,7 @@ The tuning curve below is the model's, fed by block simulations at tt on
 the drawn core extracted, with the whole circuit's centre at codes 0, 128 and 255
 from the same model bench. The step to the next code falls from 1.79 % at
 code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
-0.125 % (ff_cold, code 254) and 1.92 % (ss_cold, code 0).
+0.124 % (ff_cold, code 254) and 1.91 % (ss_cold, code 0).
 
 .. list-table::
    :header-rows: 1
@@ -527,26 +530,94 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - Code 255 (MHz)
      - Least step (%)
    * - tt
-     - 538.5
+     - 537.9
      - 178.4
-     - 0.131
+     - 0.129
    * - ss_hot
-     - 523.5
+     - 522.8
      - 168.0
-     - 0.135
+     - 0.134
    * - ss_cold
-     - 526.3
+     - 525.6
      - 168.0
-     - 0.136
+     - 0.134
    * - ff_cold
-     - 554.1
+     - 553.6
      - 190.0
-     - 0.125
+     - 0.124
 
-These are model figures from `signoff run signoff/beatank.toml` at commit 396df4a. The model's centre meets the
-transistors within 0.023 % at codes 0, 128 and 255 at every corner.
+These are model figures from `signoff run signoff/beatank.toml` at commit
+22797f1. The model's centre meets the transistors within 0.028 % at codes 0,
+128 and 255 at every corner.
 
 .. image:: tuning_tt.png
+
+Code changes
+~~~~~~~~~~~~
+
+Each array switch's gate is charged and discharged by a current source in
+tune_driver, each bit's current in proportion to its switch width. A switch
+that turns on pulls its bottom plate from vmid to vss on its Miller plateau
+at the gate current over its gate-drain capacitance, so the plate falls over
+about 100 ns, ten periods of the tank or more, and the tank follows the new
+capacitance without ringing. A switch that turns off leaves its plate at
+vss, and the plate returns to vmid through its hold, in about 1.3 us for
+bits 5 to 7. The centre sits low until it has. A gate that turns off takes
+longer to reach the threshold than one that turns on, so a carry in test
+mode connects the new bit before it disconnects the old ones, and the tank
+never passes through a lower code's capacitance.
+
+The table gives code_step from `signoff run signoff/beatank.toml` at commit
+22797f1, on transistors with the drawn core extracted. Receive mode steps
+the code pins from 0 to 255 and back at full gain with no input, through
+the sequencer's 1 kohm output. Test mode starts oscillating at 127 or 191,
+with the array at rest since power-up, and steps by one, as the sequencer
+does. The centre is taken from the tank rung down by a short pulse at
+times after each edge, from the array's state that a long run leaves
+there, against the final code's own centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 26 16
+
+   * - Figure
+     - tt
+     - Worst of four corners
+     - Limit
+   * - Bottom plate fall, 10 to 90 %, of the largest bit turned on (ns)
+     - 97.3
+     - 86.7 (ff_cold, 127 to 128)
+     - at least 50
+   * - Switch gate within 1 % of the supply after an on-edge (us)
+     - 1.05
+     - 1.49 (ss_cold)
+     - within 3.5
+   * - Tank excursion after the on-edge, 0 to 255 (mV)
+     - 1.3
+     - 1.6 (ff_cold)
+     - 150 or less
+   * - Tank excursion beyond the steady swings, test-mode step (mV)
+     - 0.04
+     - 0.35 (ff_cold, 191 to 192)
+     - 150 or less
+   * - Centre within 0.25 % of its final value after 255 to 0 (us)
+     - 5.8
+     - 7.7 (ss_hot)
+     - 10 or less
+   * - Centre within 0.25 % after 0 to 255 (us)
+     - 1 or less
+     - 1 or less
+     - 10 or less
+   * - Largest terminal-pair voltage over a step's run (V)
+     - 1.78
+     - 1.967 (ff_cold, 191 to 192)
+     - 1.98 or less
+
+The centre after 0 to 255 is within the band at the first probe, 1 us after
+the edge, at every corner. The largest terminal pair over the test-mode
+runs is the limiter's first stage, whose drain swings to its supply. An on
+switch's gate-to-drain voltage, the supply plus the ripple across its on
+resistance, is printed apart and reaches 1.985 V at ff_cold.
 
 Self-test
 ---------
@@ -608,8 +679,8 @@ PASS rises at the end of the last frame slot after code 255 if every check
 held, and stays low after any failure until reset. A count is off by less
 than one in either direction, depending on where the window falls against
 osc_clk, so the fall read between adjacent codes is more than the true step
-less 2. The least true step is 6.1 counts (ff_cold, code 254 to 255, the
-model's 0.125 % of 4864 counts), so a good part reads a fall of at least 5
+less 2. The least true step is 6.0 counts (ff_cold, code 254 to 255, the
+model's 0.124 % of 4864 counts), so a good part reads a fall of at least 5
 counts, 3 more than the check needs. A good part can fail the check only if
 its least true step is 3 counts or less, half of the model's least step. A
 stuck code bit repeats a frequency, and two counts of one frequency differ by
@@ -634,7 +705,10 @@ Tester procedure
    10 MHz.
 2. Set code_pin to the start code, 0 for a full sweep.
 3. Raise TEST with EN low. The bias starts (bias_ok) within the start-up
-   time below, the oscillator starts, and the sweep begins.
+   time below, the oscillator starts, and the sweep begins. The code
+   settles for SETTLE + 3 = 35 reference cycles (3.5 us) before each window,
+   and the array's switch gates are within 1 % of the supply 1.49 us after a
+   code edge at the slowest corner (code_step, ss_cold), a margin of 2.0 us.
 4. Capture sdo on the falling edge of ref_clk, and read PASS once it rises,
    or 273,000 cycles (27.3 ms) after TEST rose, which covers the bias
    start-up, the reset release and the sweep.
@@ -687,8 +761,8 @@ frequency over the receive centre, less 1).
 
 These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04,
 before the gain steps and the code5 tail step. The selftest runs of the
-sign-off run at commit 396df4a, on the drawn core, give a largest code 0
-offset of +0.728 % (ss_cold), below the +0.842 % that the limit is derived
+sign-off run at commit 22797f1, on the drawn core, give a largest code 0
+offset of +0.721 % (ss_cold), below the +0.842 % that the limit is derived
 from, so the limit was kept. A count over the window
 T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
 is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
@@ -705,8 +779,8 @@ as 0:
 
 With these limits PASS implies a receive centre at or above 512 MHz at code 0
 and at or below 200 MHz at code 255. A good part keeps room: the lowest
-test-mode frequency at code 0 in the runs at commit 396df4a is 525.3 MHz
-(ss_hot), 13,449 counts, and the highest at code 255 is 189.5 MHz (ff_cold),
+test-mode frequency at code 0 in the runs at commit 22797f1 is 524.7 MHz
+(ss_hot), 13,433 counts, and the highest at code 255 is 189.5 MHz (ff_cold),
 4850 counts.
 
 COUNT_MIN_ANY is 150 MHz over the window, 37.5 MHz x T = 3840, below the

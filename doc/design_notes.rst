@@ -234,9 +234,13 @@ Centre 0.27 % low 10 us after 255 to 0.
   0.81 % at ss_cold (code_step probes). Fix: bits 6 and 7 have two and four
   holds in parallel, so every plate from bit 5 up recovers with about the
   same time constant, near 1.3 us. code_settle is now 4.2 us at ff_cold and
-  7.7 us at ss_hot. Each hold loads the tank through its MIM with about
-  3 uS, so the six added holds add about 20 uS a side at codes where bits 6
-  and 7 are off, about 3 % of the tank's loss at code 0.
+  7.7 us at ss_hot. Each hold loads the tank through its MIM, so the added
+  holds cost Q where bits 6 and 7 are off. Between the sign-off runs at
+  commits 396df4a and 22797f1 the gain at code 0 fell by 0.11 dB at tt
+  (32.08 to 31.97 dB), about 1.3 % of the tank's Q, and the rejection at
+  code 0 by 0.11 dB at ff_cold (15.25 to 15.14 dB). NF at code 0 did not
+  move at tt (4.06 dB), and code 0's centre at ss_hot fell by 0.65 MHz to
+  522.8 MHz with the resistors' own capacitance.
 
 Parallel hold resistors simulated as one.
   The extracted array's four bit 7 holds came out of layout/merge_parallel.py

@@ -279,8 +279,8 @@ receive-mode stress and the self-test at a crossing) added these cases.
      - the crossing table; signoff/pending lists the rows missed at ss_hot_rc_low
      - closed
 
-A review of the gain steps, which ran the landed circuit at the lowest step,
-gave these cases on the input ratings.
+A review of the gain steps, which ran the landed circuit at the lowest step
+and stepped the code in receive mode, gave these cases.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,22 @@ gave these cases on the input ratings.
      - Fix
      - Covered by
      - Status
+   * - R19
+     - A full-scale code step kicked the tank. Bit 7's gate rose in 6.1 ns and its bottom
+       plate fell by vmid within one period of the tank at code 255, so 0 to 255 rang out_p
+       from 1.16 to 2.87 V and put 2.12 V on the board's mixer switch at ff_cold. The self-test
+       bench saw the same step when its sequencer first drove the code, and device_voltage was
+       run at code 0 only, where no bit switches.
+     - reliability; a device limit not gated
+     - tune_driver charges and discharges every switch gate from current sources in proportion
+       to the switch width, so bit 7's plate falls over ten periods of the tank or more and
+       the tank follows it.
+       The self-test bench holds the code from its operating point, and device_voltage and
+       selftest_low_voltage run at codes 0, 128 and 255 and 0 and 255 at every corner, with
+       no stretch row.
+     - plate_fall, code_step and code_kick at every corner; device_voltage, device_voltage_hot
+       and selftest_low_voltage; the fault fast_switch_edge
+     - exists
    * - R20
      - The AGC table rated the steps by device stress only. The input stage compresses first
        at every step, because the steering sits behind the common-gate device, whose signal
@@ -303,7 +319,7 @@ gave these cases on the input ratings.
        not (input compression).
      - p1db at each step: p1db, p1db_step1, p1db_step2 and p1db_low print p1db_dbm at
        codes 0, 128 and 255 at every corner
-     - exists; at g = 3, codes 128 and 255, the bench's coarse first step reads P1dB low
+     - exists
    * - R21
      - The safe input at g = 1 and g = 2 was the full-gain rating raised by 6 and 12 dB, not
        simulated. At g = 3 the steering twins set the rating, not the tank, so the ratings do
@@ -313,6 +329,64 @@ gave these cases on the input ratings.
        worst code and corner, each step's upper level at least 6 dB under its own safe input.
      - rows safe_step1 (at least -15 dBm), safe_step2 (at least -9 dBm) and safe_low at codes
        0, 128 and 255 at every corner
+     - exists
+
+A review of the plan for the code steps, by reading and hand calculation,
+found these cases before the work began. The plan carried each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The self-test's array probe had no on/off split, so an on switch's gate at 1.98 V over
+       a drain just below vss read 1.982 V at ff_cold, and a fast-edge fault could turn no
+       passing item into a failing one.
+     - a row that could not pass, a fault that could not be caught
+     - The self-test and code-step benches take p1db's probes from benches/stress.spice, every
+       off bit of both halves against 1.98 V and an on switch printed as on_switch_max_v. A kick
+       row measures the tank's excursion.
+     - code_step, code_kick; the fault fast_switch_edge, caught by code_kick
+     - exists
+   * - C2
+     - A slow gate does not make the plate fall slowly: on the Miller plateau the plate slews at
+       the gate current over cgd, so a gate-rise row would pass while the tank is still kicked.
+     - the fix would not work; its row would not see it
+     - The row is on the plate, measured with the drawn array: bit 7's plate falls over at
+       least 50 ns at every corner.
+     - plate_fall
+     - exists
+   * - C3
+     - In the self-test bench the code arrived at the start of the run, while the receive
+       centre was recorded from 20 ns, so with slow plates the record would ring a tank still
+       near code 0.
+     - breaks a locked row
+     - The bench's code lines take the code pins until 2 ns, so the array holds its code from
+       the operating point.
+     - selftest at codes 0, 128 and 255
+     - exists
+   * - C4
+     - The product's own steps, one code up in test mode from plates rested since power-up, were
+       not run by any bench.
+     - the product's own steps untested
+     - code_step runs test mode from 127 and 191, oscillating, stepped to 128 and 192. These
+       runs showed that a fast turn-off took the tank through code 0 and stopped the
+       oscillation, so the turn-off is current-sourced too, and a carry makes before it breaks.
+     - code_step, code_kick and plate_fall at start codes 127 and 191
+     - exists
+   * - C5
+     - After a switch turns off, its plate recovers to vmid through its hold with a time
+       constant near 5 us for bit 7, and the centre sits several percent low meanwhile.
+     - a settling row that would pass while retuning takes longer
+     - code_settle probes the centre by ringing the tank from the array's state at times after
+       each edge. Bits 6 and 7 have two and four holds in parallel.
+     - code_settle
      - exists
 
 Departures from the plan

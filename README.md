@@ -22,6 +22,95 @@ receiver's AGC by steering part of the input current into the supply.
  bias: beta multiplier with start-up ── vbcg, vbcas, vbst, itail, rx_on, osc_on, bias_ok
 ```
 
+## Results
+
+Each figure below comes from `signoff run signoff/beatank.toml` at commit
+22797f1, which met 41 of 41 spec items and caught the five planted faults.
+The tuning array, the input stage and the oscillator pair are simulated
+from their extraction (Magic, capacitance only, parallel devices merged by
+layout/merge_parallel.py), with the input stage's strap resistance in the
+board fixture, and every other cell from its schematic. Model rows come
+from the Python model fed by block simulations at the same corner. The full
+table over the corners is left in build/signoff/beatank/spec/table.md by
+such a run, and the datasheet (doc/datasheet.rst) gives the rest.
+
+| Figure | Code 0 | Code 128 | Code 255 | Worst of four corners | Limit |
+|---|---|---|---|---|---|
+| Gain, pins to tank at centre (dB) | 32.0 | 26.7 | 24.3 | 21.4 (ss_hot, code 255) | at least 12 |
+| Centre frequency (MHz) | 537.9 | 238.3 | 178.3 | 522.8 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
+| Rejection 20 % above centre (dB) | 15.5 | 16.8 | 16.8 | 15.1 (ff_cold, code 0) | at least 10 |
+| Worst S11, 200 to 512 MHz (dB) | -16.0 | -16.0 | -16.0 | -13.5 (ff_cold) | -10 or better |
+| NF from .noise, source at 290 K (dB) | 4.06 | 3.84 | 3.94 | 5.30 (ss_hot, code 0) | 5.5 or less |
+| Test-mode count against receive centre (%) | 0.69 | 0.01 | 0.13 | 1.12 (ss_cold, code 0) | within 5 |
+| Input P1dB (dBm, stretch) | | -6.0 | | -7.2 (ss_hot) | -18 or more |
+| Largest safe input (dBm) | -19.8 | -13.8 | -11.1 | -15.8 at code 128 (ff_cold) | -18 or more at code 128 |
+
+The code columns are at tt (1.80 V, 27 C), at full gain.
+
+| Figure | tt | Worst of four corners | Limit |
+|---|---|---|---|
+| Tank capacitance ratio, code 255 over code 0 | 9.10 | 8.49 (ff_cold) | at least 8 |
+| Receive power (mW) | 11.5 | | 30 or less |
+| Transient gain from power-up, code 128 (dB) | 26.7 | 23.8 (ss_hot) | at least 12 |
+| Bias start-up (us) | 1.39 | 2.23 (ss_cold) | 10 or less |
+| Ring-down after a kick (dB) | 48.9 | 46.6 (ss_cold, code 255) | at least 20 |
+| Centre-frequency imbalance, 30 samples (%) | 0.016 | | 1 or less |
+| Largest test-mode terminal pair, codes 0, 128, 255, an on switch apart (V) | 1.79 | 1.968 (ff_cold, code 255) | 1.98 or less |
+| The same at code 0, ff_cold at 105 C (V) | | 1.966 | 1.98 or less |
+| Test-mode loop gain, least of 256 codes (model) | 2.91 | 2.23 (ss_hot, code 191) | at least 2 |
+| Centre frequency falls at every code step (model) | yes | yes | |
+| Adjacent codes cross below peak (dB, model) | 0.41 | 0.51 (ss_hot) | 1 or less |
+| Model centre against the transistors (%) | 0.027 | 0.027 (tt) | 2 or less |
+| Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
+| Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
+
+Code steps, the project's own rows, from code_step in the same run. Receive
+mode steps the code pins from 0 to 255 and back at full gain. Test mode
+oscillates from 127 or 191, with the array at rest since power-up, and steps
+by one, as the sequencer does.
+
+| Figure | tt | Worst of four corners | Limit |
+|---|---|---|---|
+| Bottom plate fall, 10 to 90 %, of the largest bit turned on (ns) | 97.3 | 86.7 (ff_cold, 127 to 128) | at least 50 |
+| Largest terminal-pair voltage over a step's run, an on switch apart (V) | 1.78 | 1.967 (ff_cold, 191 to 192) | 1.98 or less |
+| Tank excursion after the receive on-edge, 0 to 255 (mV) | 1.3 | 1.6 (ff_cold) | 150 or less |
+| Tank excursion beyond the steady swings after a test-mode step (mV) | 0.04 | 0.35 (ff_cold, 191 to 192) | 150 or less |
+| Centre within 0.25 % of its final value after a receive edge (us) | 5.8 | 7.7 (ss_hot, 255 to 0) | 10 or less |
+| Switch gate within 1 % of the supply after an on-edge (us) | 1.05 | 1.49 (ss_cold) | the sequencer's 3.5 us settle |
+
+Gain steps, the project's own rows, from gain_steps, p1db_step1, p1db_step2,
+p1db_low, step_settle, selftest and the model in the same run:
+
+| Figure | tt | Worst of four corners | Limit |
+|---|---|---|---|
+| Gap of each step from 6.02 dB a step, codes 0, 128, 255 (dB) | 0.19 | 0.29 (ss_cold, code 0) | 0.5 or less |
+| Centre move from full gain at any step (%) | 0.038 | 0.14 (ss_hot, code 0) | 0.5 or less |
+| Worst S11 at any step, 200 to 512 MHz (dB) | -15.9 | -13.4 (ff_cold) | -10 or better |
+| Least rejection at any step (dB) | 15.5 | 15.1 (ff_cold, code 0) | at least 10 |
+| Safe input at g = 1, codes 0, 128, 255 (dBm) | -13.5 | -14.1 (ff_cold, code 0) | -15 or more |
+| Safe input at g = 2, codes 0, 128, 255 (dBm) | -6.9 | -7.8 (ff_cold, code 0) | -9 or more |
+| Safe input at g = 3, codes 0, 128, 255 (dBm) | 1.9 | -4.6 (ff_cold) | -6 or more |
+| P1dB at g = 1, 2 and 3, codes 0, 128, 255 (dBm, printed) | -6.3, -5.0, -5.0 | -7.1, -6.6, -6.6 | |
+| Settling after a step edge, code 128 (us) | 0.125 | 0.135 (ss_cold) | 0.5 or less |
+| Test-mode count at g = 3, codes 0 and 255 (%) | 0.65 | 1.10 (ss_cold, code 0) | within 5 |
+| Largest test-mode terminal pair at g = 3, codes 0 and 255 (V) | 1.79 | 1.968 (ff_cold, code 255) | 1.98 or less |
+| Model steps against the transistors, code 128 (dB) | 0.00001 | 0.0002 (ss_hot) | 0.3 or less |
+
+The stretch NF row is missed at ss_hot (5.30 dB against 4.6 dB), and the
+stretch row safe_input_edges at code 0 (-20.3 dBm at ff_cold). The P1dB row
+of the gain steps gives, for g = 1, 2 and 3 in turn, the worst over the three
+codes, at tt and over the corners.
+
+The imbalance row sees MOS mismatch and the drawn blocks' own asymmetry, not
+MIM unit mismatch. The kit models MIM process spread with one global
+parameter and has no per-device MIM mismatch, so the two halves' units move
+together in every sample. The merged netlists also give each group of
+parallel fingers one mismatch draw, with the kit's mismatch scaled by the
+group's mult.
+
+The corner crossings, run outside CI on the drawn core, are recorded in
+doc/crossings.rst.
+
 ## Blocks
 
 | Cell | File | Content |
@@ -205,80 +294,6 @@ are from `signoff run signoff/osc_pair.toml` in the CI run at commit 1c50393.
 
 ![oscillator pair layout](doc/osc_pair_layout.png)
 
-## Results
-
-Each figure below comes from `signoff run signoff/beatank.toml` at commit
-396df4a, which met 34 of 34 spec items. The clean-clone CI run at commit
-1c50393, on the same circuit, gave the same figures and ended SIGNOFF PASS
-(34 of 34 spec items, and the four planted faults caught). The tuning array, the input stage and
-the oscillator pair are simulated from their extraction (Magic, capacitance
-only, parallel devices merged by layout/merge_parallel.py), with the input
-stage's strap resistance in the board fixture, and every other cell from its
-schematic. Model rows come from the Python model fed by block simulations at
-the same corner. The full table over the corners is left in
-build/signoff/beatank/spec/table.md by such a run, and the datasheet
-(doc/datasheet.rst) gives the rest.
-
-| Figure | Code 0 | Code 128 | Code 255 | Worst of four corners | Limit |
-|---|---|---|---|---|---|
-| Gain, pins to tank at centre (dB) | 32.1 | 26.7 | 24.3 | 21.4 (ss_hot, code 255) | at least 12 |
-| Centre frequency (MHz) | 538.5 | 238.4 | 178.3 | 523.5 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
-| Rejection 20 % above centre (dB) | 15.6 | 16.8 | 16.8 | 15.3 (ff_cold, code 0) | at least 10 |
-| Worst S11, 200 to 512 MHz (dB) | -16.0 | -16.0 | -16.0 | -13.5 (ff_cold) | -10 or better |
-| NF from .noise, source at 290 K (dB) | 4.06 | 3.84 | 3.94 | 5.29 (ss_hot, code 0) | 5.5 or less |
-| Test-mode count against receive centre (%) | 0.57 | 0.04 | 0.25 | 0.57 (ss_hot, code 0) | within 5 |
-| Input P1dB (dBm, stretch) | | -6.0 | | -7.2 (ss_hot) | -18 or more |
-| Largest safe input (dBm) | -19.9 | -13.8 | -11.1 | -15.9 at code 128 (ff_cold) | -18 or more at code 128 |
-
-The code columns are at tt (1.80 V, 27 C), at full gain.
-
-| Figure | tt | Worst of four corners | Limit |
-|---|---|---|---|
-| Tank capacitance ratio, code 255 over code 0 | 9.12 | 8.51 (ff_cold) | at least 8 |
-| Receive power (mW) | 11.4 | | 30 or less |
-| Transient gain from power-up, code 128 (dB) | 26.7 | 23.8 (ss_hot) | at least 12 |
-| Bias start-up (us) | 1.39 | 2.23 (ss_cold) | 10 or less |
-| Ring-down after a kick (dB) | 48.9 | 46.6 (ss_cold, code 255) | at least 20 |
-| Centre-frequency imbalance, 30 samples (%) | 0.012 | | 1 or less |
-| Largest test-mode terminal pair, code 0, ff_cold at 105 C (V) | | 1.952 | 1.98 or less |
-| Test-mode loop gain, least of 256 codes (model) | 2.91 | 2.23 (ss_hot, code 191) | at least 2 |
-| Centre frequency falls at every code step (model) | yes | yes | |
-| Adjacent codes cross below peak (dB, model) | 0.42 | 0.53 (ss_hot) | 1 or less |
-| Model centre against the transistors (%) | 0.022 | 0.022 (ff_cold) | 2 or less |
-| Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
-| Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
-
-Gain steps, the project's own rows, from gain_steps, p1db_low, step_settle,
-selftest and the model in the same run:
-
-| Figure | tt | Worst of four corners | Limit |
-|---|---|---|---|
-| Gap of each step from 6.02 dB a step, codes 0, 128, 255 (dB) | 0.19 | 0.29 (ss_cold, code 0) | 0.5 or less |
-| Centre move from full gain at any step (%) | 0.038 | 0.14 (ss_hot, code 0) | 0.5 or less |
-| Worst S11 at any step, 200 to 512 MHz (dB) | -15.9 | -13.4 (ff_cold) | -10 or better |
-| Least rejection at any step (dB) | 15.6 | 15.2 (ff_cold, code 0) | at least 10 |
-| Safe input at g = 3, codes 0, 128, 255 (dBm) | 1.7 | -4.6 (ff_cold) | -6 or more |
-| Settling after a step edge, code 128 (us) | 0.125 | 0.135 (ss_cold) | 0.5 or less |
-| Test-mode count at g = 3, codes 0 and 255 (%) | 1.12 | 1.12 (tt, code 255) | within 5 |
-| Largest test-mode terminal pair at g = 3, code 0 (V) | 1.61 | 1.80 (ff_cold) | 1.98 or less |
-| Model steps against the transistors, code 128 (dB) | 0.00001 | 0.0002 (ss_hot) | 0.3 or less |
-
-The stretch NF row is missed at ss_hot (5.29 dB against 4.6 dB), and the
-stretch row safe_input_edges at code 0 (-20.4 dBm at ff_cold). The stretch
-row selftest_low_voltage_edge prints the test-mode terminal pair at g = 3 and
-code 255, where the board's mixer switch reads 2.12 V at ff_cold, at full gain
-as well.
-
-The imbalance row sees MOS mismatch and the drawn blocks' own asymmetry, not
-MIM unit mismatch. The kit models MIM process spread with one global
-parameter and has no per-device MIM mismatch, so the two halves' units move
-together in every sample. The merged netlists also give each group of
-parallel fingers one mismatch draw, with the kit's mismatch scaled by the
-group's mult.
-
-The corner crossings, run outside CI on the drawn core, are recorded in
-doc/crossings.rst.
-
 ## Input resistance
 
 The specification's input stage has 1/gm of 25 ohm a side. Beatank's input
@@ -329,20 +344,24 @@ holds at vss, so they read the supply plus a few tens of millivolts of ripple
 whatever the input. They are printed apart as on_switch_max_v and left out of
 safe_dbm. A steering twin's drain sits at vdd and its gate at a driver
 level, so its drain-to-gate pair is a logic level and is left out too. The
-table is from p1db at full gain and p1db_low at g = 3 in the sign-off run at
-commit 396df4a, on the drawn core. p1db_low raises the power steps by 18 dB
-and fails unless a step reaches the limit.
+probes are in benches/stress.spice, which the self-test and code-step
+benches include as well. In test mode the input stage is off, and a twin
+holds vdd against a source at vss that no signal drives, so it is printed
+with the on switches there. The table is from p1db at full gain and
+p1db_low at g = 3 in the sign-off run at commit 22797f1, on the drawn core.
+p1db_step1, p1db_step2 and p1db_low raise the power steps by 6, 12 and
+18 dB, and the datasheet gives their figures at every step.
 
 | Corner | safe_dbm, code 0 | code 128 | code 255 | At g = 3, code 0 / 128 / 255 |
 |---|---|---|---|---|
-| tt | -19.9 | -13.8 | -11.1 | 1.7 / 2.3 / 2.3 |
-| ss_hot | -18.8 | -10.9 | -7.8 | 4.1 / 5.9 / 5.9 |
-| ss_cold | -20.0 | -12.6 | -9.4 | 1.8 / 6.0 / 6.0 |
-| ff_cold | -20.4 | -15.9 | -13.3 | -4.5 / -4.5 / -4.6 |
+| tt | -19.8 | -13.8 | -11.1 | 1.9 / 2.3 / 2.3 |
+| ss_hot | -18.6 | -10.9 | -7.7 | 4.3 / 5.9 / 5.9 |
+| ss_cold | -19.9 | -12.5 | -9.4 | 2.0 / 6.0 / 6.0 |
+| ff_cold | -20.3 | -15.8 | -13.3 | -4.6 / -4.6 / -4.6 |
 
 The project row safe_input holds safe_dbm at -18 dBm or more at code 128. The
 stretch row safe_input_edges prints codes 0 and 255, which gives the absolute
-maximum input of -20.4 dBm at full gain (code 0, ff_cold). At g = 3 a
+maximum input of -20.3 dBm at full gain (code 0, ff_cold). At g = 3 a
 steering twin's drain-source voltage sets the limit at ff_cold, where vdd is
 highest. Code 0, where the gain is
 highest, stays below -18 dBm at every corner, with the oscillator pair's
@@ -436,13 +455,16 @@ vdd are put in front of it for each run.
 The whole specification is built. The circuit is transistors, and the model,
 the sequencer with its benches and flow, and the planted faults are in.
 Beyond the specification, the gain steps are built with their rows of the
-project's own (gain_step, step_fc, step_s11, step_rej, safe_low,
-step_settle, selftest_low, selftest_low_voltage and model_step) and their
-planted fault, a stuck group 2 decode (tests/faults/gain_group2_stuck.patch),
-which gain_step catches. The tuning array, the input stage and the
-oscillator pair are drawn, and every row is met with the three simulated from
-their extraction. The bias cell, gain_driver, tune_driver, the limiter and
-the prescaler are still simulated from their schematics. The stretch NF row
-is missed at ss_hot, and the stretch rows safe_input_edges at code 0 and
-selftest_low_voltage_edge at code 255. signoff/pending lists the crossing
+project's own (gain_step, step_fc, step_s11, step_rej, safe_step1,
+safe_step2, safe_low, step_settle, selftest_low, selftest_low_voltage and
+model_step) and their planted fault, a stuck group 2 decode
+(tests/faults/gain_group2_stuck.patch), which gain_step catches. Code steps
+are rated with the rows plate_fall, code_step, code_kick and code_settle,
+and their planted fault, every driver back to a fast edge
+(tests/faults/fast_switch_edge.patch), is caught by code_kick. The tuning
+array, the input stage and the oscillator pair are drawn, and every row is
+met with the three simulated from their extraction. The bias cell,
+gain_driver, tune_driver, the limiter and the prescaler are still simulated
+from their schematics. The stretch NF row is missed at ss_hot, and the
+stretch row safe_input_edges at code 0. signoff/pending lists the crossing
 ss_hot_rc_low, where the input stage leaves saturation (doc/crossings.rst).
