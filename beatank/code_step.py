@@ -140,7 +140,7 @@ def centre_settling(path):
         errors = np.array([abs(centre / final - 1) for _, centre in rows[1:]])
         if times.size == 0:
             raise DataError(f"{path}: no probe after the {name}-edge")
-        result[f"centre_{name}_worst_pct"] = float(100 * errors[0])
+        result[f"centre_{name}_worst_pct"] = float(100 * np.max(errors))
         outside = np.nonzero(errors >= CENTRE_BAND)[0]
         if outside.size == 0:
             settle = times[0]

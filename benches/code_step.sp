@@ -113,6 +113,8 @@ if test_mode = 0
   set probe_count = "$&probes"
   set probe = 0
   while $probe < $probe_count
+    * a vector belongs to the plot that was current when it was made, so the
+    * lists are made again in each pass, and loop state lives in variables
     compose probe_edge values 1 1 0 0 0 0 0 0
     compose probe_after values 0 1u 0 2u 4u 6u 8u 10u
     let value = probe_edge[$probe]

@@ -150,12 +150,15 @@ input devices' bias cannot be set to meet both this crossing and NF at
 ss_hot (design notes, section Open observations), so the case stays on the
 pending list.
 
-At ff_cold_rc_high and code 255 the board's mixer switch reads 2.12 V from
-gate to source in test mode, as it does at ff_cold (2.12 V, the stretch row
-selftest_low_voltage_edge). It comes from the kick of the full-scale code
-step that the self-test bench makes when the sequencer first drives the
-code, not from the steady swing (review finding R19). At code 0, where the
-device_voltage row is taken, the largest pair is 1.65 V.
+At ff_cold_rc_high and code 255 the board's mixer switch read 2.12 V from
+gate to source in test mode, as it did at ff_cold. It came from the kick of
+the full-scale code step that the self-test bench made when the sequencer
+first drove the code, not from the steady swing (review finding R19). The
+tuning driver now slows every switch's edges and the self-test bench holds
+the code from its operating point, and at ff_cold the sign-off run at
+commit 22797f1 gives 1.968 V at code 255 on the wider probes of
+benches/stress.spice. The self-test crossings were not run again on that
+circuit, so the figures of this table for them are those of commit 396df4a.
 
 At ss_hot_rc_low the oscillator swings 0.82 V a side at code 0, above the
 0.65 V that the architecture allows, because the low resistors raise its

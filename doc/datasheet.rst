@@ -562,7 +562,9 @@ at the gate current over its gate-drain capacitance, so the plate falls over
 about 100 ns, ten periods of the tank or more, and the tank follows the new
 capacitance without ringing. A switch that turns off leaves its plate at
 vss, and the plate returns to vmid through its hold, in about 1.3 us for
-bits 5 to 7. The centre sits low until it has. A gate that turns off takes
+bits 5 to 7, whose holds are one, two and four 200 kohm resistors. The
+centre sits low until it has. The added holds of bits 6 and 7 load the tank
+where those bits are off, and cost about 1.3 % of its Q at code 0. A gate that turns off takes
 longer to reach the threshold than one that turns on, so a carry in test
 mode connects the new bit before it disconnects the old ones, and the tank
 never passes through a lower code's capacitance.
@@ -821,7 +823,7 @@ Curves
 ------
 
 The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise,
-the model bench and gain_steps at tt on the drawn core) at commit 4462908,
+the model bench and gain_steps at tt on the drawn core) at commit 03240d3,
 and the layout pictures by `make layout-png`.
 
 .. image:: gain_tt.png

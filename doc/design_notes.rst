@@ -115,6 +115,18 @@ Planted group 2 fault caught nothing.
   group 2 was dumped as in the good circuit and gain_step held. Fix: the patch
   takes g1 off both the pull-down and the pull-up, so s2 stays at vbst.
 
+P1dB at g = 3 read several dB low at codes 128 and 255.
+  p1db's source steps from -40 dBm to 16 dB higher, and its window opened
+  60 ns after that jump. At codes 128 and 255 the tank had not settled from
+  it, and the second power read 0.3 dB (code 128) to 0.8 dB (code 255) low
+  at full gain. Where P1dB lies near the start of the list, as at g = 3, the
+  bench then put the point on a line across the 16 dB: -10.5 dBm at ss_cold
+  and code 128, and -13.5 dBm at code 255 (`signoff sim` of p1db_low at
+  commit b9ade6c). Fix: the second power is held for 200 ns. The sign-off
+  run at commit 22797f1 gives -5.3 and -5.5 dBm there, and the safe inputs
+  at codes 128 and 255 within 0.04 dB of before. At code 0 they rose by up to
+  0.13 dB, from the added holds of the array, which lower the tank's Q.
+
 p1db read 1.98 V at the first step at ff_cold.
   An off twin has vdd on its drain and vss on its gate, which is 1.98 V at
   ff_cold whatever the input. That pair is a logic level, not a stress that the

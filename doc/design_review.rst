@@ -305,8 +305,9 @@ and stepped the code in receive mode, gave these cases.
        The self-test bench holds the code from its operating point, and device_voltage and
        selftest_low_voltage run at codes 0, 128 and 255 and 0 and 255 at every corner, with
        no stretch row.
-     - plate_fall, code_step and code_kick at every corner; device_voltage, device_voltage_hot
-       and selftest_low_voltage; the fault fast_switch_edge
+     - plate_fall, code_step, code_kick and code_kick_test at every corner; device_voltage,
+       device_voltage_hot and selftest_low_voltage; the fault fast_switch_edge, caught by
+       code_kick
      - exists
    * - R20
      - The AGC table rated the steps by device stress only. The input stage compresses first
@@ -378,7 +379,7 @@ found these cases before the work began. The plan carried each fix.
      - code_step runs test mode from 127 and 191, oscillating, stepped to 128 and 192. These
        runs showed that a fast turn-off took the tank through code 0 and stopped the
        oscillation, so the turn-off is current-sourced too, and a carry makes before it breaks.
-     - code_step, code_kick and plate_fall at start codes 127 and 191
+     - code_step, code_kick_test and plate_fall at start codes 127 and 191
      - exists
    * - C5
      - After a switch turns off, its plate recovers to vmid through its hold with a time
