@@ -55,6 +55,9 @@ iseed out_p out_n pwl(0 0 1n 0 1.01n {10u*test_mode} 2n {10u*test_mode} 2.01n 0
 .ic v(xdut.xarray.ap7)={hp7} v(xdut.xarray.an7)={hn7} v(xdut.b7)={hb7}
 .save xdut.vmid
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

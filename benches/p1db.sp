@@ -30,6 +30,9 @@ xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
 .save emf rf_inp rf_inn
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 ac lin 701 100meg 800meg

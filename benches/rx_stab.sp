@@ -20,6 +20,9 @@ xclk osc_clk vdd 0 clkload
 * 1 mA differential for 1 ns at 50 ns, about 40 mV of ring
 ikick out_p out_n pwl(0 0 50n 0 50.01n 1m 51n 1m 51.01n 0)
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 op

@@ -20,6 +20,9 @@ xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={rxcode}
 xgain g0 g1 vdd 0 gainpins gain={gain}
 xclk osc_clk vdd 0 clkload
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 

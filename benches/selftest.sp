@@ -76,6 +76,9 @@ r7 h7 c7 1k
 .save rf_inp rf_inn bias_ok valid c0 c1 c2 c3 c4 c5 c6 c7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 echo "seed_ua = 10"

@@ -22,6 +22,9 @@ xdut cell_inp cell_inn out_p out_n en test c0 c1 c2 c3 c4 c5 c6 c7 g0 g1 osc_clk
 xcode c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 codepins code={code}
 xclk osc_clk vdd 0 clkload
 
+
+* KLU for the transient, faster than the default solver on the whole circuit
+.option klu
 .control
 set num_threads=1
 
