@@ -442,14 +442,15 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit 03240d3 in a
-clean clone with an empty HOME took 40 min 36 s and ended SIGNOFF PASS on all
-four configurations, which run side by side. That is over the 35 minutes
-that the project aims at. The layouts and their extraction take the first
-2 minutes, and the whole-circuit run takes the rest: 32 minutes of rows and
-6.5 minutes of planted faults. In that run its rows took about 247 minutes
-of one core, of which the self-test bench's 21 runs took 131, the four p1db
-benches' 48 runs 66 and code_step's 12 runs 14.
+and its own wall time. On an 8-core machine its run at commit 7ecbb0b in a
+clean clone with an empty HOME took 34 min 45 s and ended SIGNOFF PASS on all
+four configurations, which run side by side. The layouts and their
+extraction take the first 2 minutes, and the whole-circuit run takes the
+rest: 27 minutes of rows and 6 minutes of planted faults. The whole-circuit
+transient decks use the KLU solver, which took the same run from 40 min 36 s
+(commit 03240d3) to that time and moved no row's figure by more than 0.03 %
+against the sign-off run at commit 22797f1. The
+noise decks keep the default solver, since KLU breaks .noise.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
 the corner crossings. It has no model lines, so the models, temperature and
