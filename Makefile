@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main plots test pytest layout layout-png extracted signoff crossings clean
+.PHONY: all main plots test pytest layout layout-png extracted signoff signoff-run crossings clean
 .PHONY: crossing-selftest-hot crossing-selftest-cold crossing-rx_ac crossing-rx_noise crossing-gain_steps crossing-blocks
 
 all: main
@@ -20,8 +20,17 @@ main: rtl extracted
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every test, then the whole sign-off on each configuration
-test: rtl pytest rtl-test signoff
+# every test; pytest and the counter's testbench run beside the sign-off, which
+# is the long pole, and each prints its log once all have ended
+test: rtl extracted
+	@mkdir -p build/logs
+	@( $(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.rc ) & \
+	( $(MAKE) --no-print-directory rtl-test > build/logs/rtl_test.log 2>&1; echo $$? > build/logs/rtl_test.rc ) & \
+	$(MAKE) --no-print-directory signoff-run; status=$$?; wait; \
+	for part in pytest rtl_test; do \
+	  echo "== $$part"; cat build/logs/$$part.log; \
+	  [ "$$(cat build/logs/$$part.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -29,7 +38,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every script in layout/ but the helpers that they share draws one block
 DRAWN := $(filter-out common,$(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
 
-layout: $(addprefix layout-,$(DRAWN))
+layout:
+	$(MAKE) -j $(words $(DRAWN)) $(addprefix layout-,$(DRAWN))
 
 layout-%:
 	rm -f build/gds/$*.gds
@@ -47,15 +57,18 @@ layout-png: layout
 
 # Magic's extraction with its parallel fingers and units merged, which the
 # whole-circuit benches simulate
-extracted: layout
+extracted:
 	$(MAKE) -j $(words $(DRAWN)) $(addprefix extracted-,$(DRAWN))
 
-extracted-%:
+extracted-%: layout-%
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_parallel.py build/extracted/$*.spice build/extracted/$*_merged.spice
 
-# the configurations run side by side, each into its own log, printed in turn
 signoff: rtl extracted
+	$(MAKE) --no-print-directory signoff-run
+
+# the configurations run side by side, each into its own log, printed in turn
+signoff-run:
 	@mkdir -p build/logs; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
