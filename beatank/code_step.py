@@ -178,7 +178,7 @@ def _probes(path):
     return rows
 
 
-def figures(path, edges_path, probes_path=None):
+def figures(path, edges_path):
     test_mode, t_on, t_off, _, code_a, code_b, vdd = read_edges(edges_path)
     bit = switched_on(code_a, code_b)
     if bit < 6:
@@ -207,23 +207,18 @@ def figures(path, edges_path, probes_path=None):
     result["code_kick_v"] = kick
     result["code_step_v"] = float(np.max(table.real("stress")))
     result["on_switch_max_v"] = float(np.max(table.real("on_switch")))
-    if not test_mode:
-        if probes_path is None:
-            raise DataError("a receive run needs its probe file")
-        result.update(centre_settling(probes_path))
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="beatank.code_step",
-        description="Plate fall, device voltage, tank kick and centre settling after code steps.",
+        description="Plate fall, device voltage and tank kick after code steps.",
     )
     parser.add_argument("file", help="wrdata output with out_p, out_n, the plates of bits 6 and 7, stress and on_switch")
     parser.add_argument("--edges", required=True, help="file with test mode, on-edge, off-edge, vmid and the codes before and after")
-    parser.add_argument("--probes", help="centre probes of a receive run: edge, time after it and centre")
     args = parser.parse_args(argv)
-    return run(parser.prog, args.file, lambda: figures(args.file, args.edges, args.probes))
+    return run(parser.prog, args.file, lambda: figures(args.file, args.edges))
 
 
 if __name__ == "__main__":
