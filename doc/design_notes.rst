@@ -662,3 +662,69 @@ Input stage out of saturation at the crossing ss_hot_rc_low.
   A fix needs a reference whose current follows the resistors less steeply,
   or steering units with more headroom, which is a change to the drawn
   input stage. The crossing stays on signoff/pending with these figures.
+
+Gain driver layout
+------------------
+
+The decode is one row of 22 single-finger devices, each in its own guard
+ring, with the nfets on the left and the pfets on the right under one n-well
+tied to vbst. Source and drain nets run on met2 lines above the row, and the
+gate nets on met2 lines below it. The outputs leave the top edge on met3
+straps, 1 um apart and mirrored about the row's centre, in the order of the
+input stage's steering gate lines. Each s strap also lands on its own gate
+line, which feeds the twin inverter.
+
+The input stage's gate lines run on met3 across both of its halves. With the
+driver placed on the input stage's centre line, each strap meets its line
+within 2.5 um of that centre, so the p and n halves see the same strap
+length.
+
+=========  ======  ===========================
+Port       Layer   Place
+=========  ======  ===========================
+s1 to d4   met3    top edge, s1 s2 s4 d1 d2 d4
+g0 g1      met2    left end of their gate lines
+rx_on      met2    left end of its gate line
+vss        met2    left end of its line
+vbst       met2    right end of its line
+=========  ======  ===========================
+
+The first build passed DRC in both decks and LVS (22 devices). Magic gives
+966 um2 and 107 fF of wiring (`signoff run signoff/gain_driver.toml` at
+commit 84607da).
+
+With the driver's merged extraction in signoff/beatank.toml, gain_steps and
+step_settle at tt (`signoff sim`) give the figures of the driver's
+schematic: a gain_step of 0.194 dB at code 128 in both, and a step_settle of
+0.125 us in both, with vbst dipping to 1.297 V against 1.302 V.
+
+gate_settle missed at every corner, 0.13 us to 0.21 us against 0.1 us.
+  The row was run on the drawn driver and the drawn input stage, with the
+  bias cell's schematic (`signoff run signoff/gain_driver.toml` at commit
+  84607da): 0.195 us at tt, 0.130 us at ss_hot, 0.212 us at ss_cold and
+  0.156 us at ff_cold. The driver's schematic gives 0.188 us at tt
+  (`signoff sim --schematic`), so the layout adds about 7 ns. Every line
+  reaches vss or the present level of vbst within 7 ns to 17 ns (the bench's
+  drive_settle_us), but each edge that charges a steering gate group draws
+  its charge from vbst, which dips by about 0.1 V (7 %) at tt and takes
+  close to 0.2 us to recover to within 1 %. The lines that end high follow
+  vbst, and so does the row. The driver's sizes do not set this. A fix
+  needs vbst held closer by the bias cell or more decoupling on vbst, both
+  outside this block. The row stays missed with these figures.
+
+Bench operating point differed outside signoff.
+  A scratch rerun of the gate_settle deck with plain ngspice gave vbst at
+  1.556 V against 1.416 V in signoff's run, from the same netlist. signoff
+  starts ngspice with its own start-up file (ngbehavior=hsa among other
+  settings), and the bias cell's operating point depends on them. Fix:
+  scratch runs set SPICE_USERINIT_DIR to the spice folder of a signoff run,
+  and then give signoff's figures.
+
+Planted group 2 fault with the drawn driver.
+  tests/faults/gain_group2_stuck.patch changed the driver's schematic alone,
+  which the extraction of the drawn driver would no longer match. Fix: the
+  patch also moves the gates of xmn2b and xmp2b onto a vss gate line in the
+  layout script, joined to the vss line on met3 left of the row, and its
+  build remakes the driver's layout and merged extraction. On a patched copy,
+  gain_steps at tt gave a gain_step of 9.39 dB at code 0 against 0.19 dB
+  unpatched (`signoff sim`, extracted driver).
