@@ -691,7 +691,7 @@ vbst       met2    right end of its line
 
 The first build passed DRC in both decks and LVS (22 devices). Magic gives
 966 um2 and 107 fF of wiring (`signoff run signoff/gain_driver.toml` at
-commit 84607da).
+commit 27d7764).
 
 With the driver's merged extraction in signoff/beatank.toml, gain_steps and
 step_settle at tt (`signoff sim`) give the figures of the driver's
@@ -701,7 +701,7 @@ schematic: a gain_step of 0.194 dB at code 128 in both, and a step_settle of
 gate_settle missed at every corner, 0.13 us to 0.21 us against 0.1 us.
   The row was run on the drawn driver and the drawn input stage, with the
   bias cell's schematic (`signoff run signoff/gain_driver.toml` at commit
-  84607da): 0.195 us at tt, 0.130 us at ss_hot, 0.212 us at ss_cold and
+  27d7764): 0.195 us at tt, 0.130 us at ss_hot, 0.212 us at ss_cold and
   0.156 us at ff_cold. The driver's schematic gives 0.188 us at tt
   (`signoff sim --schematic`), so the layout adds about 7 ns. Every line
   reaches vss or the present level of vbst within 7 ns to 17 ns (the bench's
