@@ -708,9 +708,18 @@ gate_settle missed at every corner, 0.13 us to 0.21 us against 0.1 us.
   drive_settle_us), but each edge that charges a steering gate group draws
   its charge from vbst, which dips by about 0.1 V (7 %) at tt and takes
   close to 0.2 us to recover to within 1 %. The lines that end high follow
-  vbst, and so does the row. The driver's sizes do not set this. A fix
-  needs vbst held closer by the bias cell or more decoupling on vbst, both
-  outside this block. The row stays missed with these figures.
+  vbst, and so does the row. The driver's sizes do not set this.
+  More decoupling would not help. It would make the dip smaller but the
+  recovery slower. The fix is a lower source impedance at vbst: four times
+  the current in the bias cell's vbst branch (xmp29 w=124 nf=16, xmn30
+  w=3.36 nf=2, xr5 l=7.3, so that vbst keeps its level). On a scratch copy of
+  5f149c4 with that bias schematic (`signoff sim signoff/gain_driver.toml
+  gate_settle` at each corner), gate_settle came out at 0.052 us at tt,
+  0.030 us at ss_hot, 0.060 us at ss_cold and 0.043 us at ff_cold, for about
+  0.1 mA more supply current. vbst moved by -16 mV at ss_cold, +10 mV at
+  ff_cold and -6 mV at ss_hot. This change is not yet in cells/bias.spice or
+  the drawn bias, and the whole circuit has not been rerun with it, so the
+  row stays in signoff/pending with the figures above.
 
 Bench operating point differed outside signoff.
   A scratch rerun of the gate_settle deck with plain ngspice gave vbst at
