@@ -4,6 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all main plots test pytest layout layout-png extracted signoff signoff-run crossings clean
 .PHONY: crossing-selftest-hot crossing-selftest-cold crossing-rx_ac crossing-rx_noise crossing-gain_steps crossing-blocks
+.PHONY: crossing-tank_ratio
 
 all: main
 
@@ -84,7 +85,7 @@ CROSSINGS := ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
 JOBS ?= 4
 CROSS := signoff sim benches/crossings.toml -j $(JOBS)
 crossings: crossing-selftest-hot crossing-selftest-cold crossing-rx_ac crossing-rx_noise \
-	crossing-gain_steps crossing-blocks
+	crossing-gain_steps crossing-blocks crossing-tank_ratio
 
 # the self-test rows' own points (the lowest gain step, 105 C) are left out by
 # holding gain and each crossing's temperature
@@ -102,6 +103,8 @@ crossing-gain_steps: extracted
 	$(CROSS) --corner $(CROSSINGS) gain_steps --at code=128 --out build/crossings/gain_steps
 crossing-blocks: extracted
 	$(CROSS) --corner $(CROSSINGS) bias_start limiter_prescaler --out build/crossings/blocks
+crossing-tank_ratio: extracted
+	$(CROSS) --corner ss_hot_rc_low,ss_cold_rc_low tank_ratio --out build/crossings/tank_ratio
 
 clean:
 	rm -rf build
