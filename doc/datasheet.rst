@@ -99,8 +99,8 @@ Operating conditions
      - 10 MHz within 100 ppm
      - the count limits below assume this
    * - Tank inductor
-     - 15 nH a half, Q of 30, centre tap at vdd
-     - lumped
+     - 30 nH end to end, Q of 30, centre tap at vdd
+     - lumped; the benches model two uncoupled 15 nH halves, so a coupled inductor is chosen by its end-to-end inductance
    * - Input bias choke
      - 780 nH a pin, self-resonant near 600 MHz
      - lumped
@@ -112,7 +112,8 @@ Operating conditions
      -
 
 The benches model the board as benches/board.spice gives it: each tank half
-is 15 nH with 0.5 ohm in series and 1.81 kohm across it, each choke 780 nH
+is 15 nH, uncoupled from the other, with 0.5 ohm in series and 1.81 kohm
+across it, each choke 780 nH
 with 2 ohm and 90 fF, each pad 0.3 pF, and each mixer switch returns through
 2 kohm to 0.6 V.
 
@@ -254,6 +255,11 @@ Test mode and the model, from the same run:
      - 0.027
      - 0.027 (tt)
      - 2 or less
+
+Loop gain is the pair's negative conductance, net of its own output
+conductance, over the tank's loss conductance with the pair off, at that
+resonance. The return ratio, which counts the pair's output conductance as
+loss, reads lower.
 
 The count error is taken with the short sequencer parameters of the bench
 (WINDOW = 16), where one count is 2.5 MHz, so it is mostly the window's own
@@ -634,7 +640,10 @@ the start code, waits STARTUP cycles and until it has seen osc_clk, and then
 steps through every code from the start code to 255. For each code it drives
 the code, waits SETTLE cycles, counts osc_clk over WINDOW cycles, and reads
 the count once the window flag has returned through its synchroniser. A
-count is cleared before each window, so a dead oscillator reads 0.
+count is cleared before each window. A dead oscillator need not read 0: with
+no signal on the tank the limiter rests near mid-supply, where the prescaler
+ran by itself at fast, hot corners, and the count then reads above any
+running code's, up to its saturation at 65,535.
 
 .. list-table::
    :header-rows: 1
@@ -787,8 +796,8 @@ test-mode frequency at code 0 in the runs at commit 22797f1 is 524.7 MHz
 
 COUNT_MIN_ANY is 150 MHz over the window, 37.5 MHz x T = 3840, below the
 lowest centre of any code at any corner (168.0 MHz, code 255, ss_hot, under
-Tuning). It only separates a dead or collapsed oscillator from a running
-one, so it takes no guard band.
+Tuning). It catches a collapsed oscillator, so it takes no guard band. A
+dead one can read high instead (Sequence).
 
 The largest count is at code 0 at ff_cold, where the test-mode frequency of
 555.2 MHz in the same runs gives about 14,210 counts. The 16-bit count saturates at

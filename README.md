@@ -64,6 +64,11 @@ The code columns are at tt (1.80 V, 27 C), at full gain.
 | Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
 | Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
 
+Loop gain is the pair's negative conductance, net of its own output
+conductance, over the tank's loss conductance with the pair off, at that
+resonance. The return ratio, which counts the pair's output conductance as
+loss, reads lower.
+
 Code steps, the project's own rows, from code_step in the same run. Receive
 mode steps the code pins from 0 to 255 and back at full gain. Test mode
 oscillates from 127 or 191, with the array at rest since power-up, and steps
@@ -129,8 +134,9 @@ doc/crossings.rst.
 | selftest_seq | rtl/selftest_seq.sv | The sequencer with one input and one output vector for ngspice's d_cosim, simulation only |
 
 The board fixture (benches/board.spice) holds the balanced 50 ohm source, the
-780 nH input chokes, the 15 nH tank halves with Q = 30 at 320 MHz, and the
-passive-mixer load on each output, whose 2 kohm loads return to 0.6 V.
+780 nH input chokes, the tank and the passive-mixer load on each output, whose
+2 kohm loads return to 0.6 V. Each tank half is 15 nH, uncoupled from the
+other, with Q = 30 at 320 MHz.
 
 ## Layout
 
