@@ -141,6 +141,38 @@ No model for a 1920 um switch.
   model for bits 6 and 7 drawn as one device. Fix: those bits are two and four
   copies of a 960 um switch, multiplied with m and mult.
 
+Tank ratio under 8 where slow devices meet low passives.
+  The cap_ratio row held at the four sign-off corners (8.49 at ff_cold), but
+  with slow devices and low resistors and capacitors at 1.62 V the tank ratio
+  was 7.787 at 105 C and 7.844 at -40 C, with code 0 at 530.1 and 532.0 MHz
+  and code 255 at 190.0 MHz (`make crossing-tank_ratio` at commit 93ef705).
+  Code 255 is mostly MIM and falls with the MIM's low corner. Code 0 is
+  mostly the off switches' junction and overlap capacitance in series with
+  their units, which does not fall with the MIMs and rises with slow devices
+  (the kit's n+ junction capacitance is 15 % above typical at ss). At the four
+  sign-off corners low MIMs meet only fast devices. Two changes were compared
+  on a scratch copy with `signoff sim`, giving the ratio at ss_hot_rc_low,
+  code 0 at ss_hot, code 255 at ff_cold, the model's least loop gain at
+  ss_hot and NF at ss_hot and code 0:
+
+  - as built: 7.787, 522.8 MHz, 190.0 MHz, 2.230 and 5.296 dB;
+  - unit MIM of 10.1 um instead of 9.7 um, set in the schematic and in the
+    extracted netlist by hand with the drawn wiring kept, not drawn: 8.333,
+    521.4 MHz, 183.0 MHz, 2.117 and 5.291 dB;
+  - unit switch of 22 um instead of 24 um, drawn as two 11 um fingers and
+    extracted: 8.228, 537.7 MHz, 190.0 MHz, 2.189 and 5.334 dB.
+
+  Fix: the unit switch is 22 um. It takes capacitance off code 0, where the
+  cause lies, and moves code 0 at ss_hot from 2 % to 5 % above 512 MHz, while
+  the larger MIM would have taken code 0 closer to 512 MHz and the loop gain
+  closer to 2. The array's Q at 300 MHz with every switch on falls from 50.0
+  to 45.8 at ss_hot (array_c). The listed misses at ss_hot_rc_low moved by
+  less than 0.1 dB on the same scratch copy: the worst S11 at codes 0 and 255
+  from -5.40 to -5.59 dB, NF at code 255 from 8.16 to 8.18 dB and the gain
+  step gap at code 128 from 1.64 to 1.63 dB. The NF stretch figure at ss_hot
+  rose by 0.04 dB. The drawn array then gives 8.228 at ss_hot_rc_low and
+  8.287 at ss_cold_rc_low (`make crossing-tank_ratio`).
+
 Tuning array layout
 -------------------
 
@@ -168,7 +200,8 @@ Code 0 below 512 MHz and a tank ratio under 8 with the drawn array.
   30 um unit switches, array_c gave 5.86 pF at code 0 and a ratio of 8.4 at
   ff_cold, and tank_ratio and rx_ac on the whole circuit (signoff sim at the
   four corners) put code 0 at 492.3 MHz at ss_hot and the tank ratio at 7.54
-  at ff_cold. Fix: the unit switch is 24 um (two 12 um fingers), which takes
+  at ff_cold. Fix: the unit switch was made 24 um (two 12 um fingers, 22 um
+  since the note on slow devices with low passives), which takes
   the off capacitance at code 0 to 4.98 pF at tt. The same runs then gave
   531.4 MHz at ss_hot and a ratio of 8.73 at ff_cold. The array's Q with every
   switch on fell from 63 to 50 at 300 MHz at ss_hot (array_c), about 75 at

@@ -20,7 +20,7 @@ set row_y -34.5
 set gate_top [expr {$row_y - 10.5}]
 
 # switch fingers, two a unit
-set finger 12.0
+set finger 11.0
 set reach [expr {$finger / 2.0}]
 
 # switch cells outwards from the centre, bit and fingers
