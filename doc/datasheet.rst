@@ -123,13 +123,15 @@ Electrical characteristics
 Figures are from the sign-off run named under each table. Corners are tt
 (1.80 V, 27 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high),
 ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The
-tuning array, the input stage and the oscillator pair are simulated from
-their extracted layout (Magic, capacitance only), with the input stage's
+tuning array, the input stage, the oscillator pair and the gain driver are
+simulated from their extracted layout (Magic, capacitance only), with the
+input stage's
 strap resistance in series at each pin, and every other cell from its
 schematic. Model figures come from the Python
 model fed by block simulations at the same corner.
 
-Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 22797f1, on transistors with the drawn core extracted:
+Receive mode at full gain, from `signoff run signoff/beatank.toml` on the
+circuit of commit 16e940c, on transistors with the drawn blocks extracted:
 
 .. list-table::
    :header-rows: 1
@@ -143,21 +145,21 @@ Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 227
      - Limit
    * - Gain, pins to tank at centre (dB)
      - 32.0
-     - 26.7
-     - 24.3
-     - 21.4 (ss_hot, code 255)
+     - 26.5
+     - 24.1
+     - 21.2 (ss_hot, code 255)
      - at least 12
    * - Centre frequency (MHz)
-     - 537.9
-     - 238.3
+     - 552.9
+     - 238.9
      - 178.3
-     - 522.8 (ss_hot, code 0), 190.0 (ff_cold, code 255)
+     - 537.7 (ss_hot, code 0), 190.0 (ff_cold, code 255)
      - at least 512 at code 0, at most 200 at code 255
    * - Rejection 20 % above centre (dB)
-     - 15.5
-     - 16.8
-     - 16.8
-     - 15.1 (ff_cold, code 0)
+     - 15.3
+     - 16.6
+     - 16.7
+     - 15.0 (ff_cold, code 0)
      - at least 10
    * - Worst S11, 200 to 512 MHz (dB)
      - -16.0
@@ -166,16 +168,16 @@ Receive mode at full gain, from `signoff run signoff/beatank.toml` at commit 227
      - -13.5 (ff_cold)
      - -10 or better
    * - NF from .noise, source at 290 K (dB)
-     - 4.06
+     - 4.09
      - 3.84
      - 3.94
-     - 5.30 (ss_hot, code 0)
+     - 5.33 (ss_hot, code 0)
      - 5.5 or less (4.6 stretch)
    * - Input P1dB (dBm, stretch)
      -
      - -6.0
      -
-     - -7.2 (ss_hot)
+     - -7.1 (ss_hot)
      - -18 or more
 
 The columns are at tt.
@@ -193,23 +195,23 @@ The columns are at tt.
      -
      - 30 or less
    * - Transient gain from power-up, code 128 (dB)
-     - 26.7
-     - 23.8 (ss_hot)
+     - 26.5
+     - 23.6 (ss_hot)
      - at least 12
    * - Bias start-up after supply, EN or TEST (us)
      - 1.39
-     - 2.23 (ss_cold)
+     - 2.24 (ss_cold)
      - 10 or less
    * - Ring-down after a kick into the tank (dB)
-     - 48.9
-     - 46.6 (ss_cold, code 255)
+     - 49.5
+     - 47.2 (ss_cold, code 255)
      - at least 20
    * - Tank capacitance ratio, code 255 over code 0
-     - 9.10
-     - 8.49 (ff_cold)
+     - 9.61
+     - 8.96 (ff_cold)
      - at least 8
    * - P/N centre-frequency imbalance, 30 samples (%)
-     - 0.016
+     - 0.017
      -
      - 1 or less
 
@@ -236,24 +238,24 @@ Test mode and the model, from the same run:
      - 1.966 (ff_cold)
      - 1.98 or less
    * - Test-mode swing a side, codes 0, 128, 255 (V, transistors)
-     - 0.40 to 0.47
-     - 0.26 (ss_cold, code 255) to 0.63 (ff_cold, code 0, 105 C)
+     - 0.40 to 0.48
+     - 0.26 (ss_cold, code 255) to 0.64 (ff_cold, code 0, 105 C)
      -
    * - Loop gain, least of 256 codes (model)
-     - 2.91
-     - 2.23 (ss_hot, code 191)
+     - 2.87
+     - 2.19 (ss_hot, code 191)
      - at least 2
    * - Centre frequency falls at every code (model)
      - yes
      - yes
      -
    * - Deepest crossing of adjacent codes below peak (dB, model)
-     - 0.41
-     - 0.51 (ss_hot)
+     - 0.44
+     - 0.56 (ss_hot)
      - 1 or less
    * - Model centre against transistors, codes 0, 128, 255 (%)
      - 0.027
-     - 0.027 (tt)
+     - 0.027 (ff_cold)
      - 2 or less
 
 Loop gain is the pair's negative conductance, net of its own output
@@ -311,11 +313,11 @@ and the receive power is the same at every step. In test mode, or with EN
 low, every group steers to the cascode and the pins are ignored.
 
 The table gives each step's figures at code 128 from gain_steps in `signoff
-run signoff/beatank.toml` at commit 396df4a, on transistors with the drawn
-core extracted. Gain is the loss from full gain at the centre, and NF is from
-.noise at that step's centre with the source at 290 K. gain_steps gives the
-worst S11 and the least rejection over the four steps, so those are given as
-bounds at steps 1 to 3.
+run signoff/beatank.toml` on the circuit of commit 16e940c, on transistors
+with the drawn blocks extracted. Gain is the loss from full gain at the
+centre, and NF is from .noise at that step's centre with the source at 290 K.
+gain_steps gives the worst S11 and the least rejection over the four steps, so
+those are given as bounds at steps 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -334,16 +336,16 @@ bounds at steps 1 to 3.
      - 18.26
      - step within 0.29 dB of 6.02 dB a step (ss_cold, code 0)
    * - Gain at centre, tt (dB)
-     - 26.7
-     - 20.5
-     - 14.4
-     - 8.42
-     - 3.3 at g = 3 (ss_hot, code 255)
+     - 26.5
+     - 20.4
+     - 14.3
+     - 8.29
+     - 3.1 at g = 3 (ss_hot, code 255)
    * - NF, tt (dB)
-     - 3.83
+     - 3.84
      - 7.13
-     - 10.73
-     - 14.78
+     - 10.74
+     - 14.80
      - 17.0 at g = 3 (ss_hot, code 255)
    * - Worst S11, 200 to 512 MHz, tt (dB)
      - -16.0
@@ -352,26 +354,26 @@ bounds at steps 1 to 3.
      - -15.9 or better
      - -13.4 (ff_cold)
    * - Rejection 20 % above centre, tt (dB)
-     - 16.8
-     - 16.7 or more
-     - 16.7 or more
-     - 16.7 or more
-     - 15.2 (ff_cold, code 0)
+     - 16.6
+     - 16.6 or more
+     - 16.6 or more
+     - 16.6 or more
+     - 15.0 (ff_cold, code 0)
    * - Centre move from full gain (%)
      - 0
      - under 0.01
      - under 0.01
      - under 0.01
-     - 0.14 (ss_hot, code 0)
+     - 0.15 (ss_hot, code 0)
 
 P1dB and the safe input at every step come from p1db (g = 0), p1db_step1,
-p1db_step2 and p1db_low (g = 3) in `signoff run signoff/beatank.toml` at
-commit 22797f1, on transistors with the drawn core extracted. The four
-benches share one deck, whose source steps through twelve powers, raised by
-6 dB for each step below full gain. The second power lies 16 dB above the
-first and is held for 200 ns, so that the tank settles before its window,
-and the rest for 100 ns each. The safe input is the available power at which
-a probed terminal pair first reaches 1.98 V, and it is lowest at ff_cold at
+p1db_step2 and p1db_low (g = 3) in `signoff run signoff/beatank.toml` on the
+circuit of commit 16e940c, on transistors with the drawn blocks extracted. The
+four benches share one deck, whose source steps through twelve powers, raised
+by 6 dB for each step below full gain. The second power lies 16 dB above the
+first and is held for 200 ns, so that the tank settles before its window, and
+the rest for 100 ns each. The safe input is the available power at which a
+probed terminal pair first reaches 1.98 V, and it is lowest at ff_cold at
 every step and code. Each figure is the worst of the four corners.
 
 .. list-table::
@@ -385,18 +387,18 @@ every step and code. Each figure is the worst of the four corners.
      - g = 3
    * - P1dB, code 0
      - -11.4 (ss_hot)
-     - -7.1 (ff_cold)
-     - -2.8 (ff_cold)
+     - -7.2 (ff_cold)
+     - -2.7 (ff_cold)
      - -5.5 (ff_cold)
    * - P1dB, code 128
-     - -7.2 (ss_hot)
+     - -7.1 (ss_hot)
      - -4.8 (ss_hot)
-     - -5.9 (ss_hot)
+     - -6.0 (ss_hot)
      - -6.6 (ss_hot)
    * - P1dB, code 255
-     - -7.1 (ss_hot)
+     - -7.2 (ss_hot)
      - -6.2 (ss_hot)
-     - -6.6 (ss_hot)
+     - -6.7 (ss_hot)
      - -6.5 (ss_hot)
    * - Safe input, code 0
      - -20.3
@@ -405,16 +407,16 @@ every step and code. Each figure is the worst of the four corners.
      - -4.6
    * - Safe input, code 128
      - -15.8
-     - -9.5
-     - -4.5
+     - -9.4
+     - -4.6
      - -4.6
    * - Safe input, code 255
      - -13.3
      - -6.6
-     - -4.5
+     - -4.6
      - -4.6
 
-A step settles within 0.135 us (step_settle, ss_cold, code 128, full gain to
+A step settles within 0.13 us (step_settle, ss_cold, code 128, full gain to
 g = 3 and back, with a -40 dBm tone at the centre, tone amplitude within
 0.5 dB of its final value). The model bench gives every code's gain at every
 step from the input stage simulated at each step, and its steps meet the
@@ -428,7 +430,7 @@ devices on the tank, so each step raises the safe input by 6 dB or more
 while a device on the tank sets it. The steering stage does not gain from a
 step, because the twins' drains sit at vdd and the common-gate drains below
 them swing with the input whatever the step. At ff_cold, where vdd is
-highest, it reaches 1.98 V near -4.5 dBm, and it sets the safe input from
+highest, it reaches 1.98 V near -4.6 dBm, and it sets the safe input from
 g = 2 at codes 128 and 255 and at g = 3 at every code. g = 3 therefore adds
 3.2 dB of rating over g = 2 at code 0 and none at codes 128 and 255.
 
@@ -438,7 +440,7 @@ every step. At codes 128 and 255, P1dB at steps 1 and 2 is never more than
 3.1 dB above its full-gain value at the same corner, and at g = 3 it lies
 within 1.4 dB of it. Only at code 0, where the gain is highest and the tank
 compresses first at full gain (near -11 dBm), do steps 1 and 2 raise P1dB,
-to -7.1 and -2.8 dBm at the worst corner, before the input stage sets it
+to -7.2 and -2.7 dBm at the worst corner, before the input stage sets it
 again at g = 3 (-5.5 dBm). An AGC that steps down under a strong signal protects the
 devices, but the signal compresses at the input as it would at full gain.
 
@@ -511,21 +513,21 @@ Absolute maximum ratings
      -
 
 The input ratings come from p1db, p1db_step1, p1db_step2 and p1db_low in
-`signoff run signoff/beatank.toml` at commit 22797f1, on transistors with the
-drawn core extracted. The tank swings far
-above the supply before the gain compresses, so the input ratings are set by
-device voltage, not by compression. safe_dbm is the
-available power at which the largest probed terminal pair of a device on the
-tank or the input first reaches 1.98 V.
+`signoff run signoff/beatank.toml` on the circuit of commit 16e940c, on
+transistors with the drawn blocks extracted. The tank swings far above the
+supply before the gain compresses, so the input ratings are set by device
+voltage, not by compression. safe_dbm is the available power at which the
+largest probed terminal pair of a device on the tank or the input first
+reaches 1.98 V.
 
 Tuning
 ------
 
 The tuning curve below is the model's, fed by block simulations at tt on
-the drawn core extracted, with the whole circuit's centre at codes 0, 128 and 255
-from the same model bench. The step to the next code falls from 1.79 % at
+the drawn blocks extracted, with the whole circuit's centre at codes 0, 128 and 255
+from the same model bench. The step to the next code falls from 1.89 % at
 code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
-0.124 % (ff_cold, code 254) and 1.91 % (ss_cold, code 0).
+0.125 % (ff_cold, code 254) and 2.02 % (ss_cold, code 0).
 
 .. list-table::
    :header-rows: 1
@@ -536,25 +538,25 @@ code 0 to 0.13 % at code 255 at tt. Over the corners it lies between
      - Code 255 (MHz)
      - Least step (%)
    * - tt
-     - 537.9
+     - 552.9
      - 178.4
-     - 0.129
+     - 0.130
    * - ss_hot
-     - 522.8
+     - 537.7
      - 168.0
-     - 0.134
+     - 0.135
    * - ss_cold
-     - 525.6
+     - 540.6
      - 168.0
-     - 0.134
+     - 0.135
    * - ff_cold
-     - 553.6
+     - 568.7
      - 190.0
-     - 0.124
+     - 0.125
 
-These are model figures from `signoff run signoff/beatank.toml` at commit
-22797f1. The model's centre meets the transistors within 0.028 % at codes 0,
-128 and 255 at every corner.
+These are model figures from `signoff run signoff/beatank.toml` on the circuit
+of commit 16e940c. The model's centre meets the transistors within 0.027 % at
+codes 0, 128 and 255 at every corner.
 
 .. image:: tuning_tt.png
 
@@ -575,14 +577,14 @@ longer to reach the threshold than one that turns on, so a carry in test
 mode connects the new bit before it disconnects the old ones, and the tank
 never passes through a lower code's capacitance.
 
-The table gives code_step from `signoff run signoff/beatank.toml` at commit
-22797f1, on transistors with the drawn core extracted. Receive mode steps
-the code pins from 0 to 255 and back at full gain with no input, through
-the sequencer's 1 kohm output. Test mode starts oscillating at 127 or 191,
-with the array at rest since power-up, and steps by one, as the sequencer
-does. The centre is taken from the tank rung down by a short pulse at
-times after each edge, from the array's state that a long run leaves
-there, against the final code's own centre.
+The table gives code_step and code_settle from `signoff run
+signoff/beatank.toml` on the circuit of commit 16e940c, on transistors with
+the drawn blocks extracted. Receive mode steps the code pins from 0 to 255 and
+back at full gain with no input, through the sequencer's 1 kohm output. Test
+mode starts oscillating at 127 or 191, with the array at rest since power-up,
+and steps by one, as the sequencer does. The centre is taken from the tank
+rung down by a short pulse at times after each edge, from the array's state
+that a long run leaves there, against the final code's own centre.
 
 .. list-table::
    :header-rows: 1
@@ -593,24 +595,24 @@ there, against the final code's own centre.
      - Worst of four corners
      - Limit
    * - Bottom plate fall, 10 to 90 %, of the largest bit turned on (ns)
-     - 97.3
-     - 86.7 (ff_cold, 127 to 128)
+     - 89.3
+     - 80.0 (ff_cold, 127 to 128)
      - at least 50
    * - Switch gate within 1 % of the supply after an on-edge (us)
-     - 1.05
-     - 1.49 (ss_cold)
+     - 0.96
+     - 1.37 (ss_cold)
      - within 3.5
    * - Tank excursion after the on-edge, 0 to 255 (mV)
      - 1.3
-     - 1.6 (ff_cold)
+     - 1.7 (ff_cold)
      - 150 or less
    * - Tank excursion beyond the steady swings, test-mode step (mV)
-     - 0.04
-     - 0.35 (ff_cold, 191 to 192)
+     - 0.075
+     - 0.075 (tt, 191 to 192)
      - 150 or less
    * - Centre within 0.25 % of its final value after 255 to 0 (us)
-     - 5.8
-     - 7.7 (ss_hot)
+     - 5.7
+     - 7.5 (ss_hot)
      - 10 or less
    * - Centre within 0.25 % after 0 to 255 (us)
      - 1 or less
@@ -625,7 +627,7 @@ The centre after 0 to 255 is within the band at the first probe, 1 us after
 the edge, at every corner. The largest terminal pair over the test-mode
 runs is the limiter's first stage, whose drain swings to its supply. An on
 switch's gate-to-drain voltage, the supply plus the ripple across its on
-resistance, is printed apart and reaches 1.985 V at ff_cold.
+resistance, is printed apart and reaches 1.988 V at ff_cold.
 
 Self-test
 ---------
@@ -690,8 +692,8 @@ PASS rises at the end of the last frame slot after code 255 if every check
 held, and stays low after any failure until reset. A count is off by less
 than one in either direction, depending on where the window falls against
 osc_clk, so the fall read between adjacent codes is more than the true step
-less 2. The least true step is 6.0 counts (ff_cold, code 254 to 255, the
-model's 0.124 % of 4864 counts), so a good part reads a fall of at least 5
+less 2. The least true step is 6.1 counts (ff_cold, code 254 to 255, the
+model's 0.125 % of 4868 counts), so a good part reads a fall of at least 5
 counts, 3 more than the check needs. A good part can fail the check only if
 its least true step is 3 counts or less, half of the model's least step. A
 stuck code bit repeats a frequency, and two counts of one frequency differ by
@@ -718,8 +720,8 @@ Tester procedure
 3. Raise TEST with EN low. The bias starts (bias_ok) within the start-up
    time below, the oscillator starts, and the sweep begins. The code
    settles for SETTLE + 3 = 35 reference cycles (3.5 us) before each window,
-   and the array's switch gates are within 1 % of the supply 1.49 us after a
-   code edge at the slowest corner (code_step, ss_cold), a margin of 2.0 us.
+   and the array's switch gates are within 1 % of the supply 1.37 us after a
+   code edge at the slowest corner (code_step, ss_cold), a margin of 2.1 us.
 4. Capture sdo on the falling edge of ref_clk, and read PASS once it rises,
    or 273,000 cycles (27.3 ms) after TEST rose, which covers the bias
    start-up, the reset release and the sweep.
@@ -770,15 +772,16 @@ frequency over the receive centre, less 1).
      -
      -
 
-These offsets are from the selftest runs of `signoff run signoff/beatank.toml` at commit 838de04,
-before the gain steps and the code5 tail step. The selftest runs of the
-sign-off run at commit 22797f1, on the drawn core, give a largest code 0
-offset of +0.721 % (ss_cold), below the +0.842 % that the limit is derived
-from, so the limit was kept. A count over the window
-T = WINDOW / f_ref lies within one count of f_osc T / 4, and the reference
-is within 100 ppm. A part whose code 0 count is at least COUNT_TOP_MIN then
-has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 - 100 ppm) / T, and a
-receive centre above that over 1.00842, the largest offset measured:
+These offsets are from the selftest runs of `signoff run signoff/beatank.toml`
+at commit 838de04, before the gain steps and the code5 tail step. The selftest
+runs of `signoff run signoff/beatank.toml` on the circuit of commit 16e940c,
+on the drawn blocks, give a largest code 0 offset of +0.764 % (ss_cold), below
+the +0.842 % that the limit is derived from, so the limit was kept. A count
+over the window T = WINDOW / f_ref lies within one count of f_osc T / 4, and
+the reference is within 100 ppm. A part whose code 0 count is at least
+COUNT_TOP_MIN then has a test-mode frequency above 4 (COUNT_TOP_MIN - 1)(1 -
+100 ppm) / T, and a receive centre above that over 1.00842, the largest offset
+measured:
 
     COUNT_TOP_MIN >= 1 + 13107.2 x 1.00842 / (1 - 100 ppm) = 13219.9, so 13220.
 
@@ -790,8 +793,8 @@ as 0:
 
 With these limits PASS implies a receive centre at or above 512 MHz at code 0
 and at or below 200 MHz at code 255. A good part keeps room: the lowest
-test-mode frequency at code 0 in the runs at commit 22797f1 is 524.7 MHz
-(ss_hot), 13,433 counts, and the highest at code 255 is 189.5 MHz (ff_cold),
+test-mode frequency at code 0 in the same selftest runs is 539.8 MHz
+(ss_hot), 13,818 counts, and the highest at code 255 is 189.5 MHz (ff_cold),
 4850 counts.
 
 COUNT_MIN_ANY is 150 MHz over the window, 37.5 MHz x T = 3840, below the
@@ -800,7 +803,7 @@ Tuning). It catches a collapsed oscillator, so it takes no guard band. A
 dead one can read high instead (Sequence).
 
 The largest count is at code 0 at ff_cold, where the test-mode frequency of
-555.2 MHz in the same runs gives about 14,210 counts. The 16-bit count saturates at
+569.9 MHz in the same runs gives about 14,590 counts. The 16-bit count saturates at
 65,535, which a tank at 2.56 GHz would reach.
 
 The sequencer's routed timing is given under Electrical characteristics.
@@ -832,8 +835,9 @@ Curves
 ------
 
 The curves are made by `make main` (beatank/plots.py, from rx_ac, rx_noise,
-the model bench and gain_steps at tt on the drawn core) at commit 03240d3,
-and the layout pictures by `make layout-png`.
+the model bench and gain_steps at tt on the drawn blocks), here from those
+benches on the circuit of commit 16e940c, and the layout pictures by `make
+layout-png`.
 
 .. image:: gain_tt.png
 .. image:: s11_tt.png

@@ -390,6 +390,26 @@ found these cases before the work began. The plan carried each fix.
      - code_settle
      - exists
 
+A run of the tank ratio at the crossings gave this case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R25
+     - Slow devices with low passives at 1.62 V gave a tank ratio of 7.79 to 7.84: slow
+       junctions load code 0, low MIMs set code 255.
+     - margin
+     - Unit switch 22 um, not 24 um.
+     - cap_ratio_crossed (make crossing-tank_ratio)
+     - closed
+
 Departures from the plan
 ------------------------
 

@@ -24,10 +24,10 @@ receiver's AGC by steering part of the input current into the supply.
 
 ## Results
 
-Each figure below comes from `signoff run signoff/beatank.toml` at commit
-22797f1, which met 41 of 41 spec items and caught the five planted faults.
-The tuning array, the input stage and the oscillator pair are simulated
-from their extraction (Magic, capacitance only, parallel devices merged by
+Each figure below comes from `signoff run signoff/beatank.toml` on the
+circuit of commit 16e940c, which met 42 of 42 spec items. The tuning array,
+the input stage, the oscillator pair and the gain driver are simulated from
+their extraction (Magic, capacitance only, parallel devices merged by
 layout/merge_parallel.py), with the input stage's strap resistance in the
 board fixture, and every other cell from its schematic. Model rows come
 from the Python model fed by block simulations at the same corner. The full
@@ -36,31 +36,31 @@ such a run, and the datasheet (doc/datasheet.rst) gives the rest.
 
 | Figure | Code 0 | Code 128 | Code 255 | Worst of four corners | Limit |
 |---|---|---|---|---|---|
-| Gain, pins to tank at centre (dB) | 32.0 | 26.7 | 24.3 | 21.4 (ss_hot, code 255) | at least 12 |
-| Centre frequency (MHz) | 537.9 | 238.3 | 178.3 | 522.8 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
-| Rejection 20 % above centre (dB) | 15.5 | 16.8 | 16.8 | 15.1 (ff_cold, code 0) | at least 10 |
+| Gain, pins to tank at centre (dB) | 32.0 | 26.5 | 24.1 | 21.2 (ss_hot, code 255) | at least 12 |
+| Centre frequency (MHz) | 552.9 | 238.9 | 178.3 | 537.7 (ss_hot) / 190.0 (ff_cold) | at least 512 / at most 200 |
+| Rejection 20 % above centre (dB) | 15.3 | 16.6 | 16.7 | 15.0 (ff_cold, code 0) | at least 10 |
 | Worst S11, 200 to 512 MHz (dB) | -16.0 | -16.0 | -16.0 | -13.5 (ff_cold) | -10 or better |
-| NF from .noise, source at 290 K (dB) | 4.06 | 3.84 | 3.94 | 5.30 (ss_hot, code 0) | 5.5 or less |
-| Test-mode count against receive centre (%) | 0.69 | 0.01 | 0.13 | 1.12 (ss_cold, code 0) | within 5 |
-| Input P1dB (dBm, stretch) | | -6.0 | | -7.2 (ss_hot) | -18 or more |
-| Largest safe input (dBm) | -19.8 | -13.8 | -11.1 | -15.8 at code 128 (ff_cold) | -18 or more at code 128 |
+| NF from .noise, source at 290 K (dB) | 4.09 | 3.84 | 3.94 | 5.33 (ss_hot, code 0) | 5.5 or less |
+| Test-mode count against receive centre (%) | 0.69 | 0.25 | 0.13 | 1.12 (ss_cold, code 0) | within 5 |
+| Input P1dB (dBm, stretch) | | -6.0 | | -7.1 (ss_hot) | -18 or more |
+| Largest safe input (dBm) | -19.8 | -13.7 | -10.9 | -15.8 at code 128 (ff_cold) | -18 or more at code 128 |
 
 The code columns are at tt (1.80 V, 27 C), at full gain.
 
 | Figure | tt | Worst of four corners | Limit |
 |---|---|---|---|
-| Tank capacitance ratio, code 255 over code 0 | 9.10 | 8.49 (ff_cold) | at least 8 |
+| Tank capacitance ratio, code 255 over code 0 | 9.61 | 8.96 (ff_cold) | at least 8 |
 | Receive power (mW) | 11.5 | | 30 or less |
-| Transient gain from power-up, code 128 (dB) | 26.7 | 23.8 (ss_hot) | at least 12 |
-| Bias start-up (us) | 1.39 | 2.23 (ss_cold) | 10 or less |
-| Ring-down after a kick (dB) | 48.9 | 46.6 (ss_cold, code 255) | at least 20 |
-| Centre-frequency imbalance, 30 samples (%) | 0.016 | | 1 or less |
+| Transient gain from power-up, code 128 (dB) | 26.5 | 23.6 (ss_hot) | at least 12 |
+| Bias start-up (us) | 1.39 | 2.24 (ss_cold) | 10 or less |
+| Ring-down after a kick (dB) | 49.5 | 47.2 (ss_cold, code 255) | at least 20 |
+| Centre-frequency imbalance, 30 samples (%) | 0.017 | | 1 or less |
 | Largest test-mode terminal pair, codes 0, 128, 255, an on switch apart (V) | 1.79 | 1.968 (ff_cold, code 255) | 1.98 or less |
 | The same at code 0, ff_cold at 105 C (V) | | 1.966 | 1.98 or less |
-| Test-mode loop gain, least of 256 codes (model) | 2.91 | 2.23 (ss_hot, code 191) | at least 2 |
+| Test-mode loop gain, least of 256 codes (model) | 2.87 | 2.19 (ss_hot, code 191) | at least 2 |
 | Centre frequency falls at every code step (model) | yes | yes | |
-| Adjacent codes cross below peak (dB, model) | 0.41 | 0.51 (ss_hot) | 1 or less |
-| Model centre against the transistors (%) | 0.027 | 0.027 (tt) | 2 or less |
+| Adjacent codes cross below peak (dB, model) | 0.44 | 0.56 (ss_hot) | 1 or less |
+| Model centre against the transistors (%) | 0.027 | 0.027 (ff_cold) | 2 or less |
 | Sequencer bench failures, reset unknowns | 0, 0 | | 0 |
 | Routed sequencer: violations, setup and hold slack (ns) | 0, 1.12, 0.097 | | 0, at least 0 |
 
@@ -76,12 +76,12 @@ by one, as the sequencer does.
 
 | Figure | tt | Worst of four corners | Limit |
 |---|---|---|---|
-| Bottom plate fall, 10 to 90 %, of the largest bit turned on (ns) | 97.3 | 86.7 (ff_cold, 127 to 128) | at least 50 |
+| Bottom plate fall, 10 to 90 %, of the largest bit turned on (ns) | 89.3 | 80.0 (ff_cold, 127 to 128) | at least 50 |
 | Largest terminal-pair voltage over a step's run, an on switch apart (V) | 1.78 | 1.967 (ff_cold, 191 to 192) | 1.98 or less |
-| Tank excursion after the receive on-edge, 0 to 255 (mV) | 1.3 | 1.6 (ff_cold) | 150 or less |
-| Tank excursion beyond the steady swings after a test-mode step (mV) | 0.04 | 0.35 (ff_cold, 191 to 192) | 150 or less |
-| Centre within 0.25 % of its final value after a receive edge (us) | 5.8 | 7.7 (ss_hot, 255 to 0) | 10 or less |
-| Switch gate within 1 % of the supply after an on-edge (us) | 1.05 | 1.49 (ss_cold) | the sequencer's 3.5 us settle |
+| Tank excursion after the receive on-edge, 0 to 255 (mV) | 1.3 | 1.7 (ff_cold) | 150 or less |
+| Tank excursion beyond the steady swings after a test-mode step (mV) | 0.075 | 0.075 (tt, 191 to 192) | 150 or less |
+| Centre within 0.25 % of its final value after a receive edge (us) | 5.7 | 7.5 (ss_hot, 255 to 0) | 10 or less |
+| Switch gate within 1 % of the supply after an on-edge (us) | 0.96 | 1.37 (ss_cold) | the sequencer's 3.5 us settle |
 
 Gain steps, the project's own rows, from gain_steps, p1db_step1, p1db_step2,
 p1db_low, step_settle, selftest and the model in the same run:
@@ -89,19 +89,19 @@ p1db_low, step_settle, selftest and the model in the same run:
 | Figure | tt | Worst of four corners | Limit |
 |---|---|---|---|
 | Gap of each step from 6.02 dB a step, codes 0, 128, 255 (dB) | 0.19 | 0.29 (ss_cold, code 0) | 0.5 or less |
-| Centre move from full gain at any step (%) | 0.038 | 0.14 (ss_hot, code 0) | 0.5 or less |
+| Centre move from full gain at any step (%) | 0.040 | 0.15 (ss_hot, code 0) | 0.5 or less |
 | Worst S11 at any step, 200 to 512 MHz (dB) | -15.9 | -13.4 (ff_cold) | -10 or better |
-| Least rejection at any step (dB) | 15.5 | 15.1 (ff_cold, code 0) | at least 10 |
-| Safe input at g = 1, codes 0, 128, 255 (dBm) | -13.5 | -14.1 (ff_cold, code 0) | -15 or more |
-| Safe input at g = 2, codes 0, 128, 255 (dBm) | -6.9 | -7.8 (ff_cold, code 0) | -9 or more |
-| Safe input at g = 3, codes 0, 128, 255 (dBm) | 1.9 | -4.6 (ff_cold) | -6 or more |
-| P1dB at g = 1, 2 and 3, codes 0, 128, 255 (dBm, printed) | -6.3, -5.0, -5.0 | -7.1, -6.6, -6.6 | |
-| Settling after a step edge, code 128 (us) | 0.125 | 0.135 (ss_cold) | 0.5 or less |
-| Test-mode count at g = 3, codes 0 and 255 (%) | 0.65 | 1.10 (ss_cold, code 0) | within 5 |
+| Least rejection at any step (dB) | 15.3 | 15.0 (ff_cold, code 0) | at least 10 |
+| Safe input at g = 1, codes 0, 128, 255 (dBm) | -13.6 | -14.1 (ff_cold, code 0) | -15 or more |
+| Safe input at g = 2, codes 0, 128, 255 (dBm) | -7.0 | -7.8 (ff_cold, code 0) | -9 or more |
+| Safe input at g = 3, codes 0, 128, 255 (dBm) | 1.8 | -4.6 (ff_cold) | -6 or more |
+| P1dB at g = 1, 2 and 3, codes 0, 128, 255 (dBm, printed) | -6.3, -5.0, -5.0 | -7.2, -6.7, -6.6 | |
+| Settling after a step edge, code 128 (us) | 0.125 | 0.13 (ss_cold) | 0.5 or less |
+| Test-mode count at g = 3, codes 0 and 255 (%) | 0.65 | 1.09 (ss_cold, code 0) | within 5 |
 | Largest test-mode terminal pair at g = 3, codes 0 and 255 (V) | 1.79 | 1.968 (ff_cold, code 255) | 1.98 or less |
 | Model steps against the transistors, code 128 (dB) | 0.00001 | 0.0002 (ss_hot) | 0.3 or less |
 
-The stretch NF row is missed at ss_hot (5.30 dB against 4.6 dB), and the
+The stretch NF row is missed at ss_hot (5.33 dB against 4.6 dB), and the
 stretch row safe_input_edges at code 0 (-20.3 dBm at ff_cold). The P1dB row
 of the gain steps gives, for g = 1, 2 and 3 in turn, the worst over the three
 codes, at tt and over the corners.
@@ -123,7 +123,7 @@ doc/crossings.rst.
 | lna_cg | cells/lna_cg.spice | Common-gate pair, 960 um by 0.35 um (384 fingers), a steering stage of eight units of 10 um by 0.7 um a side between each common-gate drain and its cascode (one always on, groups of 1, 2 and 4 with twins that dump into vdd), cascodes of 100 um with their gates at vdd, 5 pF MIM decoupling on vbcg, vbcas and vbst |
 | bias | cells/bias.spice | Cascoded beta multiplier against res_high_po, start-up branch, en and test decode, vbcg (its reference's drain held under a copy of a steering unit), vbcas (vdd whenever the bias runs), vbst, itail and bias_ok |
 | gain_driver | cells/gain_driver.spice | Static decode of g0 and g1 into the steering gates, powered from vbst, so each line swings between vss and vbst; with rx_on low every group steers to the cascode and no twin conducts |
-| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 24 um, each switch node held at vmid through 200 kohm (two and four holds in parallel for bits 6 and 7) |
+| tune_array | cells/tune_array.spice | Both halves. Bit k is 2^k unit MIMs of 9.7 um square in series with 2^k unit switches of 22 um, each switch node held at vmid through 200 kohm (two and four holds in parallel for bits 6 and 7) |
 | tune_driver | cells/tune_driver.spice | An input inverter a bit and an output stage whose pull-up and pull-down are current sources in proportion to the bit's switch width, from one resistor reference, so that every plate falls over about 100 ns; the vmid divider |
 | osc_pair | cells/osc_pair.spice | Cross-coupled pair of 150 um coupled through 0.48 pF MIMs whose bottom plates sit on the tank, gate bias at vdd in test mode and vdd/2 in receive mode, five tail currents from code 7:5 by mirror ratio (0.85 mA for codes 0 to 31, 1.05 mA for codes 32 to 63, then 1.35, 1.55 and 2.05 mA), the code5 step decoded in the cell |
 | limiter | cells/limiter.spice | MIM-coupled from both outputs, two resistor-loaded gain stages, two inverters, powered only in test mode |
@@ -140,8 +140,9 @@ other, with Q = 30 at 320 MHz.
 
 ## Layout
 
-The three blocks on the tank nodes are drawn: the tuning array, the input
-stage and the oscillator pair. Each is a short Magic script (layout/CELL.tcl)
+The three blocks on the tank nodes and the gain driver are drawn: the
+tuning array, the input stage, the oscillator pair and the gain driver. Each
+is a short Magic script (layout/CELL.tcl)
 that places the kit's generated devices and draws the straps, with the
 output path and the painting helper in layout/common.tcl. `make layout`
 writes build/gds/CELL.gds for each, and `make extracted` runs Magic's
@@ -150,21 +151,24 @@ capacitance-only extraction and joins the exactly parallel fingers and units
 build/extracted/CELL_merged.spice, which every bench of the whole circuit
 simulates. Magic writes each finger as its own instance, 1,684 of them in the
 array alone, which made a self-test run several times slower than on the
-schematic. The bias cell, gain_driver, tune_driver, the limiter and the
-prescaler are simulated from their schematics.
+schematic. The bias cell, tune_driver, the limiter and the prescaler are
+simulated from their schematics.
 
 Each drawn block has a configuration of its own (signoff/CELL.toml) with DRC
 in the kit's KLayout deck and in Magic's full rules, LVS against the cell's
 schematic, the extraction, one row on the block alone and a planted layout
-fault that LVS must catch. The figures below are from `signoff run` of the
-three configurations in the clean-clone CI run at commit 03240d3, each
-ending SIGNOFF PASS with its fault caught.
+fault that LVS or its row must catch. The figures below are from `signoff
+run` of the four configurations on the circuit of commit 16e940c. Each
+caught its fault. The tuning array, the input stage and the oscillator pair
+ended SIGNOFF PASS, and the gain driver SIGNOFF OPEN on its listed row
+gate_settle.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | Row alone | tt | Worst | Planted fault |
 |---|---|---|---|---|---|---|---|
-| tune_array | 565 by 280 | 158,047 | 11,343 | array_ratio, at least 8 | 10.47 | 9.85 (ff_cold) | layout_top_row_strap |
+| tune_array | 565 by 280 | 158,047 | 11,116 | array_ratio, at least 8 | 11.14 | 10.47 (ff_cold) | layout_top_row_strap |
 | lna_cg | 222 by 127 | 28,218 | 2,619 | cg_s11, at most -10 dB | -16.01 | -13.45 (ff_cold) | steering_gate_line |
-| osc_pair | 74 by 73 | 5,410 | 325 | pair_loop, at least 2 | 3.08 | 2.39 (ss_hot) | layout_code7_unit_on_code6 |
+| osc_pair | 74 by 73 | 5,410 | 325 | pair_loop, at least 2 | 3.04 | 2.34 (ss_hot) | layout_code7_unit_on_code6 |
+| gain_driver | 50 by 19 | 966 | 107 | gate_settle, at most 0.1 us | 0.195 | 0.212 (ss_cold), listed | layout_s2_twin_gate |
 
 The pictures are generated by `make layout-png` (layout/render.py, KLayout's
 Python module under $PYTHON_EXE) from the built GDS.
@@ -194,7 +198,7 @@ and leave on met2 under the dummy row. A unit of a centre column reaches its
 bit's met3 track in the channel on met4. Per-bit met3 buses under the array
 collect the columns, the switch drains (on met4) and the 215 um hold resistors,
 which stand between the two halves. Each bit's switch is one or more
-nfet_01v8 cells of 12 um fingers in their own substrate ring, in one row
+nfet_01v8 cells of 11 um fingers in their own substrate ring, in one row
 under each half, and the gate lines on met3 below the row serve both halves.
 
 The row array_ratio (array_c) reads each half's capacitance from its port
@@ -291,12 +295,12 @@ code5 step held off. It reads the differential admittance into out_p and
 out_n where the susceptance of the copy with its tail off rises through zero,
 and prints loop_gain, the pair's negative conductance over that copy's loss,
 and loop_gain_base for the base step alone, which gates nothing. The figures
-are from `signoff run signoff/osc_pair.toml` in the CI run at commit 03240d3.
+are from `signoff run signoff/osc_pair.toml` on the circuit of commit 16e940c.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| loop_gain | 3.08 | 2.39 | 2.70 | 4.19 |
-| loop_gain_base | 2.60 | 2.01 | 2.27 | 3.54 |
+| loop_gain | 3.04 | 2.34 | 2.66 | 4.17 |
+| loop_gain_base | 2.57 | 1.96 | 2.24 | 3.52 |
 
 ![oscillator pair layout](doc/osc_pair_layout.png)
 
@@ -326,14 +330,15 @@ at ff_cold is now -13.5 dB (table below).
 rx_ac prints rin_ohm, the real part of one pin's impedance to ground at the
 centre. It is taken from the pin voltage and the source's current, so it
 includes the choke, the pad capacitance and the strap resistance. The figures
-are from the sign-off run at commit 396df4a, on the drawn core.
+are from the sign-off run on the circuit of commit 16e940c, on the drawn
+blocks.
 
 | Corner | rin_ohm, code 0 | code 128 | code 255 | Worst S11, code 0 / 128 / 255 (dB) |
 |---|---|---|---|---|
-| tt | 18.80 | 19.14 | 19.16 | -16.03 / -16.01 / -16.01 |
-| ss_hot | 22.06 | 23.04 | 23.12 | -18.13 / -18.03 / -18.04 |
-| ss_cold | 21.63 | 22.21 | 22.25 | -18.66 / -18.64 / -18.64 |
-| ff_cold | 16.48 | 16.72 | 16.74 | -13.46 / -13.45 / -13.45 |
+| tt | 18.78 | 19.13 | 19.16 | -16.03 / -16.01 / -16.01 |
+| ss_hot | 21.99 | 23.04 | 23.11 | -18.17 / -18.03 / -18.04 |
+| ss_cold | 21.59 | 22.21 | 22.25 | -18.66 / -18.64 / -18.64 |
+| ff_cold | 16.46 | 16.72 | 16.74 | -13.46 / -13.45 / -13.45 |
 
 ## Largest safe input
 
@@ -354,15 +359,16 @@ probes are in benches/stress.spice, which the self-test and code-step
 benches include as well. In test mode the input stage is off, and a twin
 holds vdd against a source at vss that no signal drives, so it is printed
 with the on switches there. The table is from p1db at full gain and
-p1db_low at g = 3 in the sign-off run at commit 22797f1, on the drawn core.
+p1db_low at g = 3 in the sign-off run on the circuit of commit 16e940c, on
+the drawn blocks.
 p1db_step1, p1db_step2 and p1db_low raise the power steps by 6, 12 and
 18 dB, and the datasheet gives their figures at every step.
 
 | Corner | safe_dbm, code 0 | code 128 | code 255 | At g = 3, code 0 / 128 / 255 |
 |---|---|---|---|---|
-| tt | -19.8 | -13.8 | -11.1 | 1.9 / 2.3 / 2.3 |
-| ss_hot | -18.6 | -10.9 | -7.7 | 4.3 / 5.9 / 5.9 |
-| ss_cold | -19.9 | -12.5 | -9.4 | 2.0 / 6.0 / 6.0 |
+| tt | -19.8 | -13.7 | -10.9 | 1.8 / 2.3 / 2.3 |
+| ss_hot | -18.7 | -10.7 | -7.5 | 4.2 / 5.9 / 5.9 |
+| ss_cold | -19.9 | -12.4 | -9.3 | 1.9 / 6.0 / 6.0 |
 | ff_cold | -20.3 | -15.8 | -13.3 | -4.6 / -4.6 / -4.6 |
 
 The project row safe_input holds safe_dbm at -18 dBm or more at code 128. The
@@ -374,7 +380,8 @@ highest, stays below -18 dBm at every corner, with the oscillator pair's
 drain-to-gate voltage reaching the limit first.
 
 The curves below come from `make main` (rx_ac, rx_noise, the model and
-gain_steps at tt, on the drawn core, at commit 03240d3).
+gain_steps at tt, on the drawn blocks), here from those benches on the
+circuit of commit 16e940c.
 
 ![gain](doc/gain_tt.png) ![S11](doc/s11_tt.png) ![noise figure](doc/nf_tt.png) ![tuning](doc/tuning_tt.png) ![gain steps](doc/gain_steps_tt.png)
 
@@ -474,9 +481,10 @@ model_step) and their planted fault, a stuck group 2 decode
 are rated with the rows plate_fall, code_step, code_kick and code_settle,
 and their planted fault, every driver back to a fast edge
 (tests/faults/fast_switch_edge.patch), is caught by code_kick. The tuning
-array, the input stage and the oscillator pair are drawn, and every row is
-met with the three simulated from their extraction. The bias cell,
-gain_driver, tune_driver, the limiter and the prescaler are still simulated
-from their schematics. The stretch NF row is missed at ss_hot, and the
+array, the input stage, the oscillator pair and the gain driver are drawn,
+and every row of the whole circuit is met with the four simulated from their
+extraction. The bias cell, tune_driver, the limiter and the prescaler are
+still simulated from their schematics. The stretch NF row is missed at ss_hot, and the
 stretch row safe_input_edges at code 0. signoff/pending lists the crossing
-ss_hot_rc_low, where the input stage leaves saturation (doc/crossings.rst).
+ss_hot_rc_low, where the input stage leaves saturation (doc/crossings.rst),
+and the gain driver's row gate_settle.
