@@ -73,7 +73,7 @@ XMN6S y6 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=16 ad=2.32 as=2.61 pd=2
 * bit 7, 5632 um of switch gate
 XMN7A c7_n c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light pin load
 XMP7A c7_n c7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; light pin load
-XMP7S x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 ; 32 unit fingers, the plate falls over about 90 ns at ff_cold
+XMP7S x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 ; 32 unit fingers, the plate falls over about 80 ns at ff_cold
 XMP7B b7 c7_n x7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch only, the source sets the current
 XMN7B b7 c7_n y7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch only, the source sets the current
 XMN7S y7 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 ; 32 unit fingers, as fast as the pull-up
