@@ -166,11 +166,11 @@ Tank ratio under 8 where slow devices meet low passives.
   cause lies, and moves code 0 at ss_hot from 2 % to 5 % above 512 MHz, while
   the larger MIM would have taken code 0 closer to 512 MHz and the loop gain
   closer to 2. The array's Q at 300 MHz with every switch on falls from 50.0
-  to 45.8 at ss_hot (array_c). The listed misses at ss_hot_rc_low moved by
-  less than 0.1 dB on the same scratch copy: the worst S11 at codes 0 and 255
-  from -5.40 to -5.59 dB, NF at code 255 from 8.16 to 8.18 dB and the gain
-  step gap at code 128 from 1.64 to 1.63 dB. The NF stretch figure at ss_hot
-  rose by 0.04 dB. The drawn array then gives 8.228 at ss_hot_rc_low and
+  to 45.8 at ss_hot (array_c). No listed miss at ss_hot_rc_low worsened by
+  more than 0.1 dB on the same scratch copy: the worst S11 at codes 0 and 255
+  went from -5.397 to -5.588 dB, NF at code 255 from 8.163 to 8.175 dB and
+  the gain step gap at code 128 from 1.637 to 1.626 dB. The NF stretch
+  figure at ss_hot rose by 0.038 dB. The drawn array then gives 8.228 at ss_hot_rc_low and
   8.287 at ss_cold_rc_low (`make crossing-tank_ratio`).
 
 Tuning array layout
