@@ -25,7 +25,9 @@ receiver's AGC by steering part of the input current into the supply.
 ## Results
 
 Each figure below comes from `signoff run signoff/beatank.toml` on the
-circuit of commit 16e940c, which met 42 of 42 spec items. The tuning array,
+circuit of commit 16e940c, which met 42 of 42 spec items. The clean-clone CI
+run at commit 9dfb088 gave the same figures and caught the five planted
+faults. The tuning array,
 the input stage, the oscillator pair and the gain driver are simulated from
 their extraction (Magic, capacitance only, parallel devices merged by
 layout/merge_parallel.py), with the input stage's strap resistance in the
@@ -455,14 +457,15 @@ stands in signoff/pending.
 
 `bash .ci/run` installs the Python packages, runs `make test` (which builds
 the layout and its extraction before the sign-off), prints signoff/pending
-and its own wall time. On an 8-core machine its run at commit 7ecbb0b in a
-clean clone with an empty HOME took 34 min 45 s and ended SIGNOFF PASS on all
-four configurations, which run side by side. The layouts and their
-extraction take the first 2 minutes, and the whole-circuit run takes the
-rest: 27 minutes of rows and 6 minutes of planted faults. The whole-circuit
-transient decks use the KLU solver, which took the same run from 40 min 36 s
-(commit 03240d3) to that time and moved no row's figure by more than 0.03 %
-against the sign-off run at commit 22797f1. The
+and its own wall time. On an 8-core machine its run at commit 9dfb088 in a
+clean clone with an empty HOME took 34 min 15 s. The five configurations run
+side by side, and it ended SIGNOFF PASS on beatank, tune_array, lna_cg and
+osc_pair, and SIGNOFF OPEN on gain_driver, whose row gate_settle is listed.
+The whole-circuit sign-off spent 28 minutes on its rows and 5 on the planted
+faults. The whole-circuit transient decks use the KLU solver, which took the
+clean-clone run from 40 min 36 s (commit 03240d3) to 34 min 45 s (commit
+7ecbb0b) and moved no row's figure by more than 0.03 % against the sign-off
+run at commit 22797f1. The
 noise decks keep the default solver, since KLU breaks .noise.
 
 The block bench benches/blocks/limiter_prescaler.sp is run outside CI at
