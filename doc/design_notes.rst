@@ -658,6 +658,13 @@ p1db found no compression up to -9 dBm.
   power steps reach 0 dBm. The tank swing at the top steps is far above the
   device-voltage limit, which the bench prints as swing_v.
 
+Planted fast_switch_edge fault no longer applied.
+  tests/faults/fast_switch_edge.patch carries tune_driver's bit comments as
+  context, so giving them the 22 um switch's gate widths made the patch fail
+  and the sign-off's faults group fail with it (signoff run on the working
+  tree of commit 16e940c). Fix: the patch carries the new comments, and the
+  clean-clone CI run at commit 9dfb088 caught all five faults.
+
 Open observations
 -----------------
 
